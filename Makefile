@@ -1,0 +1,25 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all typical test check clean
+
+all: typical
+
+typical:
+	$(SIGNOFF) sim signoff/ennor.toml power_up --corner tt
+	$(SIGNOFF) sim signoff/ennor.toml tempco --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

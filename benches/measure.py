@@ -1,0 +1,459 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+
+import numpy as np
+
+# working window
+VREF_MIN = 0.40
+VREF_MAX = 0.70
+IDD_MIN = 20e-9
+IDD_MAX = 400e-9
+
+# buffer_loop window
+VBE_MIN = 0.30
+VBE_MAX = 0.70
+IDIV_MIN = 1e-12
+IDIV_MAX = 10e-9
+ITAIL_MIN = 3e-9
+ITAIL_MAX = 60e-9
+BUFFER_SEED_IDD_MIN = 10e-9
+
+# bias_start window
+IBIAS_MIN = 1e-9
+IBIAS_MAX = 30e-9
+
+# intervals and levels
+SETTLE_BAND = 0.01
+POWER_UP_TAIL = 1e-3
+TAIL_FRACTION = 0.2
+DIP_ARMED = 0.99
+DIP_LEVEL = 0.9
+BEFORE_DIP = 0.5e-3
+PSRR_FREQUENCY = 100.0
+NOISE_LOW = 0.1
+NOISE_HIGH = 10.0
+
+# a fitted curvature below this fraction of the largest vref counts as zero,
+# because exactly linear data still fits with a rounding-sized curvature
+CURVATURE_FLOOR = 1e-12
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+UNITS = {"V": 1.0, "nA": 1e9, "pA": 1e12}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(directory, name, columns, rows=None, least=2):
+    path = os.path.join(directory, name)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {name}: {error.strerror}")
+
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{name} is empty")
+    header = lines[0].split()
+
+    data = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(
+                f"{name} line {number} has {len(fields)} fields, the header has {len(header)}")
+        for field in fields:
+            if not NUMBER.fullmatch(field):
+                raise MeasureError(f"{name} line {number}: '{field}' is not a number")
+        values = [float(field) for field in fields]
+        if not all(np.isfinite(values)):
+            raise MeasureError(f"{name} line {number} holds a value out of range")
+        data.append(values)
+
+    if rows is not None:
+        if len(data) != rows:
+            raise MeasureError(f"{name} has {len(data)} data rows, {rows} expected")
+    elif len(data) < least:
+        raise MeasureError(f"{name} has {len(data)} data rows, at least {least} needed")
+
+    # the first column is the simulator's scale and may repeat a vector name
+    values = np.array(data)
+    table = {}
+    for index, column in enumerate(header[1:], start=1):
+        if column in table:
+            raise MeasureError(f"{name} has column {column} more than once")
+        table[column] = values[:, index]
+    table.setdefault(header[0], values[:, 0])
+    for column in columns:
+        if column not in table:
+            raise MeasureError(f"{name} has no column {column}")
+    return table
+
+
+def check_order(values, where, strict):
+    steps = np.diff(values)
+    if strict and not np.all(steps > 0):
+        raise MeasureError(f"{where} does not rise strictly")
+    if not np.all(steps >= 0):
+        raise MeasureError(f"{where} falls")
+    if values[-1] <= values[0]:
+        raise MeasureError(f"{where} spans no interval")
+
+
+def check_window(problems, where, values, low, high, unit):
+    scale = UNITS[unit]
+    lowest = np.min(values)
+    highest = np.max(values)
+    if lowest < low:
+        problems.append(f"gate: {where} {lowest * scale:.6g} {unit} below {low * scale:g} {unit}")
+    if highest > high:
+        problems.append(f"gate: {where} {highest * scale:.6g} {unit} above {high * scale:g} {unit}")
+
+
+def check_reference(problems, name, table):
+    check_window(problems, f"{name} vref", table["vref"], VREF_MIN, VREF_MAX, "V")
+    check_window(problems, f"{name} idd", table["idd"], IDD_MIN, IDD_MAX, "nA")
+
+
+def trapezoid(values, time):
+    return float(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2))
+
+
+def interval_mean(time, values, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"data from {time[0]:g} to {time[-1]:g} s do not cover {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    span = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([edges[0]], values[inside], [edges[1]]))
+    return trapezoid(samples, span) / (stop - start)
+
+
+def tail_mean(time, values, fraction):
+    return interval_mean(time, values, time[-1] - fraction * (time[-1] - time[0]), time[-1])
+
+
+def crossing(time, values, index, level):
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def settle_time(time, values, final):
+    band = SETTLE_BAND * abs(final)
+    outside = np.abs(values - final) > band
+    if outside[-1]:
+        return None, "outside the 1% band at the last sample"
+    if not outside.any():
+        return None, "never outside the 1% band"
+    last = np.nonzero(outside)[0][-1]
+    level = final + band if values[last] > final else final - band
+    return crossing(time, values, last + 1, level), None
+
+
+def box_tempco(temp, vref):
+    return (vref.max() - vref.min()) / (vref.mean() * (temp.max() - temp.min())) * 1e6
+
+
+def flat_point(temp, vref):
+    centre = (temp.max() + temp.min()) / 2
+    half = (temp.max() - temp.min()) / 2
+    curvature, slope, level = np.polyfit((temp - centre) / half, vref, 2)
+    if abs(curvature) <= CURVATURE_FLOOR * np.max(np.abs(vref)):
+        return None
+    return centre - half * slope / (2 * curvature), level - slope**2 / (4 * curvature)
+
+
+def line_regulation(vdd, vref):
+    return (vref.max() - vref.min()) / vref.mean() / (vdd.max() - vdd.min()) * 100
+
+
+def psrr_at(frequency, gain, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"psrr.dat covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {target:g} Hz")
+    return -float(np.interp(np.log10(target), np.log10(frequency), 20 * np.log10(gain)))
+
+
+def band_noise(frequency, density, low, high):
+    if frequency[0] > low or frequency[-1] < high:
+        raise MeasureError(
+            f"noise.dat covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
+    edges = 10 ** np.interp(np.log10([low, high]), np.log10(frequency), np.log10(density))
+    inside = (frequency > low) & (frequency < high)
+    span = np.concatenate(([low], frequency[inside], [high]))
+    samples = np.concatenate(([edges[0]], density[inside], [edges[1]]))
+    return np.sqrt(trapezoid(samples**2, span))
+
+
+def loop_margin(frequency, real, imaginary):
+    magnitude = np.hypot(real, imaginary)
+    phase = np.degrees(np.unwrap(np.arctan2(imaginary, real)))
+    gain = 20 * np.log10(magnitude)
+    falls = np.nonzero((gain[:-1] >= 0) & (gain[1:] < 0))[0]
+    if falls.size == 0:
+        raise MeasureError("buffer_loop.dat: the loop gain never falls through 1")
+    index = falls[0]
+    fraction = gain[index] / (gain[index] - gain[index + 1])
+    return gain[0], 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+
+
+def power_up(directory):
+    data = read_table(directory, "power_up.dat", ["time", "vref", "idd"])
+    time = data["time"]
+    check_order(time, "power_up.dat time", strict=False)
+    start = time[-1] - POWER_UP_TAIL
+    vref = interval_mean(time, data["vref"], start, time[-1])
+    idd = interval_mean(time, data["idd"], start, time[-1])
+    figures = [("vref_v", vref), ("idd_na", idd * 1e9)]
+
+    problems = []
+    check_window(problems, "power_up.dat final vref", vref, VREF_MIN, VREF_MAX, "V")
+    check_window(problems, "power_up.dat final idd", idd, IDD_MIN, IDD_MAX, "nA")
+    if problems:
+        return figures, problems
+    settle, reason = settle_time(time, data["vref"], vref)
+    if reason:
+        return figures, [f"gate: power_up.dat vref {reason}"]
+    figures.append(("t_settle_ms", settle * 1e3))
+    return figures, []
+
+
+def mismatch(directory):
+    data = read_table(directory, "mismatch.dat", ["time", "vref", "idd"])
+    time = data["time"]
+    check_order(time, "mismatch.dat time", strict=False)
+    vref = tail_mean(time, data["vref"], TAIL_FRACTION)
+    idd = tail_mean(time, data["idd"], TAIL_FRACTION)
+    return [("vref_v", vref), ("idd_na", idd * 1e9)], []
+
+
+def brown_out(directory):
+    data = read_table(directory, "brown_out.dat", ["time", "vref", "idd", "vdd"])
+    time, vref, vdd = data["time"], data["vref"], data["vdd"]
+    check_order(time, "brown_out.dat time", strict=False)
+
+    # dip and restore from the supply
+    full = vdd.max()
+    armed = np.argmax(vdd > DIP_ARMED * full)
+    low = np.nonzero(vdd[armed:] < DIP_LEVEL * full)[0]
+    if full <= 0 or low.size == 0:
+        raise MeasureError(f"brown_out.dat: vdd never dips below {DIP_LEVEL:g} of its maximum")
+    fall = armed + low[0]
+    back = np.nonzero(vdd[fall:] > DIP_ARMED * full)[0]
+    if back.size == 0:
+        raise MeasureError(f"brown_out.dat: vdd never returns above {DIP_ARMED:g} of its maximum")
+    rise = fall + back[0]
+    dip = crossing(time, vdd, fall, DIP_LEVEL * full)
+    restore = crossing(time, vdd, rise, DIP_ARMED * full)
+
+    before = interval_mean(time, vref, dip - BEFORE_DIP, dip)
+    before_idd = interval_mean(time, data["idd"], dip - BEFORE_DIP, dip)
+    problems = []
+    check_window(problems, "brown_out.dat vref before the dip", before, VREF_MIN, VREF_MAX, "V")
+    check_window(problems, "brown_out.dat idd before the dip", before_idd, IDD_MIN, IDD_MAX, "nA")
+    check_window(problems, "brown_out.dat final vref", vref[-1], VREF_MIN, VREF_MAX, "V")
+    check_window(problems, "brown_out.dat final idd", data["idd"][-1], IDD_MIN, IDD_MAX, "nA")
+    if problems:
+        return [], problems
+
+    after = time > restore
+    span = np.concatenate(([restore], time[after]))
+    samples = np.concatenate(([np.interp(restore, time, vref)], vref[after]))
+    settle, reason = settle_time(span, samples, before)
+    if reason:
+        return [], [f"gate: brown_out.dat vref after the restore {reason}"]
+    return [("t_restart_ms", (settle - restore) * 1e3)], []
+
+
+def tempco(directory):
+    data = read_table(directory, "tempco.dat", ["temp", "vref", "idd"], least=3)
+    seed = read_table(directory, "tempco_seed.dat", ["vref", "idd"], rows=1)
+    temp, vref = data["temp"], data["vref"]
+    if temp[0] > temp[-1]:
+        check_order(temp[::-1], "tempco.dat temp", strict=True)
+    else:
+        check_order(temp, "tempco.dat temp", strict=True)
+
+    problems = []
+    check_reference(problems, "tempco.dat", data)
+    check_reference(problems, "tempco_seed.dat", seed)
+    if problems:
+        return [], problems
+
+    figures = [("tc_ppm", box_tempco(temp, vref))]
+    for column in data:
+        if column.startswith("hr_"):
+            figures.append((f"{column}_mv", data[column].min() * 1e3))
+    flat = flat_point(temp, vref)
+    if flat is None:
+        return figures, ["tempco.dat: fitted curvature is zero, no flat point"]
+    figures += [("t_flat_c", flat[0]), ("vref_flat_v", flat[1])]
+    return figures, []
+
+
+def line(directory):
+    data = read_table(directory, "line.dat", ["vdd", "vref", "idd"])
+    seed = read_table(directory, "line_seed.dat", ["vref", "idd"], rows=1)
+    if data["vdd"].max() <= data["vdd"].min():
+        raise MeasureError("line.dat: vdd is not swept")
+
+    problems = []
+    check_reference(problems, "line.dat", data)
+    check_reference(problems, "line_seed.dat", seed)
+    if problems:
+        return [], problems
+    return [("reg_pct_per_v", line_regulation(data["vdd"], data["vref"]))], []
+
+
+def psrr(directory):
+    data = read_table(directory, "psrr.dat", ["frequency", "gain"])
+    point = read_table(directory, "psrr_op.dat", ["vref", "idd"], rows=1)
+    seed = read_table(directory, "psrr_seed.dat", ["vref", "idd"], rows=1)
+    check_order(data["frequency"], "psrr.dat frequency", strict=True)
+
+    problems = []
+    check_reference(problems, "psrr_op.dat", point)
+    check_reference(problems, "psrr_seed.dat", seed)
+    if problems:
+        return [], problems
+    if data["frequency"][0] <= 0 or np.any(data["gain"] <= 0):
+        raise MeasureError("psrr.dat holds a frequency or gain that is not positive")
+    return [("psrr_db", psrr_at(data["frequency"], data["gain"], PSRR_FREQUENCY))], []
+
+
+def noise(directory):
+    data = read_table(directory, "noise.dat", ["frequency", "onoise"])
+    point = read_table(directory, "noise_op.dat", ["vref", "idd"], rows=1)
+    seed = read_table(directory, "noise_seed.dat", ["vref", "idd"], rows=1)
+    check_order(data["frequency"], "noise.dat frequency", strict=True)
+
+    problems = []
+    check_reference(problems, "noise_op.dat", point)
+    check_reference(problems, "noise_seed.dat", seed)
+    if problems:
+        return [], problems
+    if data["frequency"][0] <= 0 or np.any(data["onoise"] <= 0):
+        raise MeasureError("noise.dat holds a frequency or density that is not positive")
+    total = band_noise(data["frequency"], data["onoise"], NOISE_LOW, NOISE_HIGH)
+    return [("vn_uvrms", total * 1e6)], []
+
+
+def buffer_loop(directory):
+    data = read_table(directory, "buffer_loop.dat", ["frequency", "tre", "tim"])
+    point = read_table(directory, "buffer_loop_op.dat", ["vbe", "top", "mid", "idiv", "itail"], rows=1)
+    seed = read_table(directory, "buffer_loop_seed.dat", ["idd"], rows=1)
+    check_order(data["frequency"], "buffer_loop.dat frequency", strict=True)
+
+    problems = []
+    check_window(problems, "buffer_loop_op.dat vbe", point["vbe"], VBE_MIN, VBE_MAX, "V")
+    check_window(problems, "buffer_loop_op.dat idiv", point["idiv"], IDIV_MIN, IDIV_MAX, "pA")
+    check_window(problems, "buffer_loop_op.dat itail", point["itail"], ITAIL_MIN, ITAIL_MAX, "nA")
+    if "vref" not in seed and "vbe" not in seed:
+        raise MeasureError("buffer_loop_seed.dat has neither vref nor vbe")
+    if "vref" in seed:
+        check_reference(problems, "buffer_loop_seed.dat", seed)
+    if "vbe" in seed:
+        check_window(problems, "buffer_loop_seed.dat vbe", seed["vbe"], VBE_MIN, VBE_MAX, "V")
+        check_window(problems, "buffer_loop_seed.dat idd", seed["idd"], BUFFER_SEED_IDD_MIN, IDD_MAX, "nA")
+    if problems:
+        return [], problems
+    if data["tre"][0] <= 0:
+        raise MeasureError("buffer_loop.dat: T is not positive at the lowest frequency")
+    if np.any(np.hypot(data["tre"], data["tim"]) == 0):
+        raise MeasureError("buffer_loop.dat: T is zero at some frequency")
+
+    gain, margin = loop_margin(data["frequency"], data["tre"], data["tim"])
+    vbe, top = point["vbe"][0], point["top"][0]
+    idiv, itail = point["idiv"][0], point["itail"][0]
+    return [
+        ("gain_db", gain),
+        ("pm_deg", margin),
+        ("offset_mv", (top - vbe) * 1e3),
+        ("idiv_pa", idiv * 1e12),
+        ("idiv_pct", 100 * idiv / itail),
+    ], []
+
+
+def bias_start(directory):
+    data = read_table(directory, "bias_start.dat", ["time", "ibias", "iinj", "idd"])
+    pullup = read_table(directory, "bias_start_pullup.dat", ["ipu"], rows=1)
+    time = data["time"]
+    check_order(time, "bias_start.dat time", strict=False)
+    final = tail_mean(time, data["ibias"], TAIL_FRACTION)
+
+    problems = []
+    check_window(problems, "bias_start.dat final ibias", final, IBIAS_MIN, IBIAS_MAX, "nA")
+    if problems:
+        return [], problems
+    settle, reason = settle_time(time, data["ibias"], final)
+    if reason:
+        return [], [f"gate: bias_start.dat ibias {reason}"]
+    injected = tail_mean(time, data["iinj"], TAIL_FRACTION)
+    return [
+        ("t_settle_ms", settle * 1e3),
+        ("inj_pa", injected * 1e12),
+        ("inj_pct", 100 * injected / final),
+        ("idd_na", tail_mean(time, data["idd"], TAIL_FRACTION) * 1e9),
+        ("ipu_pa", pullup["ipu"][0] * 1e12),
+    ], []
+
+
+BENCHES = {
+    "power_up": power_up,
+    "mismatch": mismatch,
+    "brown_out": brown_out,
+    "tempco": tempco,
+    "line": line,
+    "psrr": psrr,
+    "noise": noise,
+    "buffer_loop": buffer_loop,
+    "bias_start": bias_start,
+}
+
+
+def main(arguments):
+    bench = directory = None
+    rest = list(arguments)
+    while rest:
+        item = rest.pop(0)
+        if item == "--dir" and rest:
+            directory = rest.pop(0)
+        elif bench is None and not item.startswith("-"):
+            bench = item
+        else:
+            print(f"measure: usage: measure.py BENCH [--dir DIR], not '{item}'", file=sys.stderr)
+            return 2
+    if bench not in BENCHES:
+        print(f"measure: usage: measure.py BENCH [--dir DIR], BENCH one of {' '.join(BENCHES)}",
+              file=sys.stderr)
+        return 2
+    directory = directory or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("measure: error: no data folder, give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+
+    # a stray division or log of zero must stop the run, not print inf
+    try:
+        with np.errstate(divide="raise", invalid="raise", over="raise"):
+            figures, messages = BENCHES[bench](directory)
+    except (MeasureError, FloatingPointError) as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"measure: error: {name} is not a finite number", file=sys.stderr)
+            return 1
+
+    for name, value in figures:
+        print(f"{name} = {float(value):.9g}")
+    for message in messages:
+        print(f"measure: {message}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

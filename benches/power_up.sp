@@ -1,0 +1,22 @@
+ENNOR power-up from a 10 us supply ramp
+
+.include cells/ennor.spice
+
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup vcc 1k
+xdut vcc 0 out ennor
+
+* load: 2 pF and one comparator input gate
+cload out 0 2p
+xcmp 0 out 0 0 sg13_lv_nmos w=2u l=1u
+
+.control
+save out vsup#branch
+tran 2u 10m
+let vref = v(out)
+let idd = -i(vsup)
+set wr_singlescale
+set wr_vecnames
+wrdata power_up.dat vref idd
+.endc
+.end

@@ -1,0 +1,32 @@
+.subckt ennor VDD VSS VREF
+
+* bias and start-up
+xbias VDD VSS PG PC NG ennor_bias
+xstart VDD VSS PG PC NG ennor_start
+
+* halved vbe
+xctat VDD VSS PG PC VBE ennor_ctat
+xbuf VDD VSS NG VBE TOP ennor_buffer
+xdiv TOP MID VSS ennor_divider
+
+* ptat steps
+xs1 VDD VSS PG PC NG MID O1 ennor_ptat_p
+xs2 VDD VSS PG PC NG O1 O2 ennor_ptat_p
+xs3 VDD VSS PG PC NG O2 O3 ennor_ptat_n
+* the output stage runs at 4 I_P, because it alone charges the load at start-up
+xs4 VDD VSS PG PC NG O3 VREF ennor_ptat_n k=2
+
+* estimated wire loads
+* the bias lines run the length of the block, about 150 um of metal each
+cw_pg PG VSS 20f
+cw_pc PC VSS 20f
+cw_ng NG VSS 20f
+cw_vbe VBE VSS 5f
+cw_top TOP VSS 5f
+cw_mid MID VSS 5f
+cw_o1 O1 VSS 5f
+cw_o2 O2 VSS 5f
+cw_o3 O3 VSS 5f
+cw_vref VREF VSS 10f
+
+.ends ennor

@@ -1,0 +1,15 @@
+.subckt ennor_ctat VDD VSS PG PC VBE
+
+* i_q source
+xpq pq PG VDD VDD sg13_lv_pmos w=10u l=25u
+xpqc VBE PC pq VDD sg13_lv_pmos w=10u l=2u
+
+* four repeated npn13G2 average their 10% area spread
+* self-heating is off, because at nanoamps it warms the device by microkelvin and
+* its thermal node stalls the transient near zero current
+xq1 VBE VBE VSS VSS npn13G2 Nx=1 selft=0
+xq2 VBE VBE VSS VSS npn13G2 Nx=1 selft=0
+xq3 VBE VBE VSS VSS npn13G2 Nx=1 selft=0
+xq4 VBE VBE VSS VSS npn13G2 Nx=1 selft=0
+
+.ends ennor_ctat
