@@ -45,6 +45,10 @@ vpng png 0 0.6
 vprobe psup pvdd 0
 xprobe pvdd 0 psup psup png ennor_start
 
+* tighter truncation-error control, because the reference's inner nodes move fast while
+* the injector is on and the default control stops some corners on a timestep error
+.options trtol=1
+
 .control
 save i(vibias) i(vipg) i(vipc) i(vstart) i(vprobe)
 tran 1u 2m

@@ -1,6 +1,6 @@
 ENNOR follower loop gain with its divider and first-stage load
 
-.param s_pg=0 s_pc=0 s_ng=0 s_vbe=0 s_top=0 s_mid=0 s_o1=0
+.param s_vcc=0 s_pg=0 s_pc=0 s_ng=0 s_vbe=0 s_top=0 s_mid=0 s_o1=0
 .param s_bias_b=0 s_bias_b1=0 s_bias_vr=0 s_bias_x=0
 .param s_buf_tail=0 s_buf_mirror=0 s_buf_tail_1=0 s_buf_tail_2=0 s_buf_tail_3=0 s_buf_tail_4=0
 .param s_buf_inp_1=0 s_buf_inp_2=0 s_buf_inp_3=0 s_buf_inp_4=0 s_buf_inp_5=0 s_buf_inp_6=0
@@ -8,7 +8,7 @@ ENNOR follower loop gain with its divider and first-stage load
 .param s_buf_inn_6=0 s_buf_inn_7=0
 .param s_div_upper_1=0 s_div_upper_2=0 s_div_upper_3=0 s_div_lower_1=0 s_div_lower_2=0 s_div_lower_3=0
 
-.nodeset v(pg)={s_pg} v(pc)={s_pc} v(ng)={s_ng} v(vbe)={s_vbe} v(vbe_in)={s_vbe}
+.nodeset v(vcc)={s_vcc} v(pg)={s_pg} v(pc)={s_pc} v(ng)={s_ng} v(vbe)={s_vbe} v(vbe_in)={s_vbe}
 .nodeset v(top)={s_top} v(top_in)={s_top} v(mid)={s_mid} v(o1)={s_o1}
 .nodeset v(xbias.b)={s_bias_b} v(xbias.b1)={s_bias_b1} v(xbias.vr)={s_bias_vr} v(xbias.x)={s_bias_x}
 .nodeset v(xbuf.tail)={s_buf_tail} v(xbuf.mirror)={s_buf_mirror} v(xbuf.tail_1)={s_buf_tail_1}
@@ -49,7 +49,7 @@ cw_mid mid 0 5f
 cw_o1 o1 0 5f
 
 .control
-save vsup#branch vdiv#branch vtail#branch vbe vbe_in top mid pg pc ng o1
+save vsup#branch vdiv#branch vtail#branch vcc vbe vbe_in top mid pg pc ng o1
 save xbias.b xbias.b1 xbias.vr xbias.x
 save xbuf.tail xbuf.mirror xbuf.tail_1 xbuf.tail_2 xbuf.tail_3 xbuf.tail_4
 save xbuf.inp_1 xbuf.inp_2 xbuf.inp_3 xbuf.inp_4 xbuf.inp_5 xbuf.inp_6 xbuf.inp_7
@@ -63,7 +63,7 @@ let seed_vbe = v(vbe)[last]
 let seed_idd = -i(vsup)[last]
 echo "vbe idd" > buffer_loop_seed.dat
 echo "$&seed_vbe $&seed_idd" >> buffer_loop_seed.dat
-foreach node pg pc ng vbe top mid o1
+foreach node vcc pg pc ng vbe top mid o1
   let seed = v($node)[last]
   alterparam s_$node = $&seed
 end

@@ -46,6 +46,7 @@ let idd = -i(vsup)
 echo "vref idd" > noise_op.dat
 echo "$&vref $&idd" >> noise_op.dat
 noise v(out) vsup dec 20 0.05 20
+setplot noise1
 let onoise = onoise_spectrum
 set wr_singlescale
 set wr_vecnames

@@ -48,14 +48,14 @@ let idd = -i(vsup)
 let hr_ctat = v(vcc) - v(xdut.vbe)
 let hr_s1_tail = v(vcc) - v(xdut.xs1.s)
 let hr_s2_tail = v(vcc) - v(xdut.xs2.s)
-let hr_s3_tail = v(xdut.xs3.s)
+let hr_s3_tail = v(vcc) - v(xdut.xs3.s)
 let hr_s4_tail = v(xdut.xs4.s)
 let hr_s1_sink = v(xdut.o1)
 let hr_s2_sink = v(xdut.o2)
-let hr_s3_feed = v(vcc) - v(xdut.o3)
+let hr_s3_sink = v(xdut.o3)
 let hr_s4_feed = v(vcc) - v(out)
 set wr_singlescale
 set wr_vecnames
-wrdata tempco.dat temp vref idd hr_ctat hr_s1_tail hr_s2_tail hr_s3_tail hr_s4_tail hr_s1_sink hr_s2_sink hr_s3_feed hr_s4_feed
+wrdata tempco.dat temp vref idd hr_ctat hr_s1_tail hr_s2_tail hr_s3_tail hr_s4_tail hr_s1_sink hr_s2_sink hr_s3_sink hr_s4_feed
 .endc
 .end

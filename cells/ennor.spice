@@ -12,7 +12,7 @@ xdiv TOP MID VSS ennor_divider
 * ptat steps
 xs1 VDD VSS PG PC NG MID O1 ennor_ptat_p
 xs2 VDD VSS PG PC NG O1 O2 ennor_ptat_p
-xs3 VDD VSS PG PC NG O2 O3 ennor_ptat_n
+xs3 VDD VSS PG PC NG O2 O3 ennor_ptat_p
 * the output stage runs at 4 I_P, because it alone charges the load at start-up
 xs4 VDD VSS PG PC NG O3 VREF ennor_ptat_n k=2
 

@@ -23,25 +23,28 @@ xm2d m2_3 NG m2_4 VSS sg13_lv_nmos w=2u l=50u ng=4
 xm2e m2_4 NG x VSS sg13_lv_nmos w=2u l=50u ng=4
 
 * deep-triode resistor
-* two 62 um segments, about 6 Mohm at 0.15 V overdrive
-xmra x vr mr_1 VSS sg13_lv_nmos w=0.3u l=62u
-xmrb mr_1 vr VSS VSS sg13_lv_nmos w=0.3u l=62u
+* two 100 um segments, about 6 Mohm at 0.3 V overdrive
+xmra x vr mr_1 VSS sg13_lv_nmos w=0.3u l=100u
+xmrb mr_1 vr VSS VSS sg13_lv_nmos w=0.3u l=100u
 
 * triode gate
-* vr is the VGS of a segment-sized diode plus two 10:1 ptat steps, so the overdrive
-* is ptat and free of the nmos threshold, and I_U holds within 10% over 0 to 70 C.
+* vr is the VSG of a pmos diode in its own well plus two 15:1 ptat steps. the
+* overdrive then falls slightly with temperature, and I_U with it by about 20% over
+* 0 to 70 C, which lifts the zero-slope level of VREF into its window.
 * the steps are nmos pairs because a pmos pair collapses to VSS while the start-up
-* overdrives NG, which turns the triode device off and stalls the loop
+* overdrives NG, which turns the triode device off and stalls the loop. each input
+* has a short self-cascode on its drain against drain-induced barrier lowering
 xp5 p5 PG VDD VDD sg13_lv_pmos w=5u l=25u
 xp5c b PC p5 VDD sg13_lv_pmos w=5u l=2u
-xmb b b VSS VSS sg13_lv_nmos w=0.3u l=62u
+xmb VSS VSS b b sg13_lv_pmos w=1u l=20u
 
 xq1ta s1 NG q1t_1 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq1tb q1t_1 NG q1t_2 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq1tc q1t_2 NG q1t_3 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq1td q1t_3 NG q1t_4 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq1te q1t_4 NG VSS VSS sg13_lv_nmos w=1u l=50u ng=2
-xq1i VDD b s1 VSS sg13_lv_nmos w=5u l=60u ng=10
+xq1i q1c b s1 VSS sg13_lv_nmos w=7.5u l=60u ng=15
+xq1s VDD b q1c VSS sg13_lv_nmos w=7.5u l=6u ng=15
 xq1d b1 b1 s1 VSS sg13_lv_nmos w=0.5u l=60u
 xq1f q1f PG VDD VDD sg13_lv_pmos w=5u l=25u
 xq1c b1 PC q1f VDD sg13_lv_pmos w=5u l=2u
@@ -51,7 +54,8 @@ xq2tb q2t_1 NG q2t_2 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq2tc q2t_2 NG q2t_3 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq2td q2t_3 NG q2t_4 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq2te q2t_4 NG VSS VSS sg13_lv_nmos w=1u l=50u ng=2
-xq2i VDD b1 s2 VSS sg13_lv_nmos w=5u l=60u ng=10
+xq2i q2c b1 s2 VSS sg13_lv_nmos w=7.5u l=60u ng=15
+xq2s VDD b1 q2c VSS sg13_lv_nmos w=7.5u l=6u ng=15
 xq2d vr vr s2 VSS sg13_lv_nmos w=0.5u l=60u
 xq2f q2f PG VDD VDD sg13_lv_pmos w=5u l=25u
 xq2c vr PC q2f VDD sg13_lv_pmos w=5u l=2u

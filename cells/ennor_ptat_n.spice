@@ -8,10 +8,13 @@ xntd nt_3 NG nt_4 VSS sg13_lv_nmos w={1u*k} l=50u ng={2*k}
 xnte nt_4 NG VSS VSS sg13_lv_nmos w={1u*k} l=50u ng={2*k}
 
 * pair
-* the input is four diode-sized fingers, a density ratio of 4 at equal currents
+* the input is eight diode-sized fingers, a density ratio of 8 at equal currents
 * the narrow diode holds its vds = vgs above 0.15 V, where a wide one would leave the
 * weak-inversion law below 4 VT
-xin VDD IN s VSS sg13_lv_nmos w=2u l=60u ng=4
+xin ic IN s VSS sg13_lv_nmos w=4u l=60u ng=8
+* self-cascode: the short top device holds the input's drain a few VT above s, so
+* the 0.24 V supply range no longer reaches the input through drain-induced lowering
+xic VDD IN ic VSS sg13_lv_nmos w=4u l=6u ng=8
 xdi OUT OUT s VSS sg13_lv_nmos w=0.5u l=60u
 
 * diode feed I_P, scaled by k
@@ -19,6 +22,7 @@ xpf pf PG VDD VDD sg13_lv_pmos w={5u*k} l=25u
 xpfc OUT PC pf VDD sg13_lv_pmos w={5u*k} l=2u
 
 cw_s s VSS 2f
+cw_ic ic VSS 1f
 cw_pf pf VSS 1f
 
 .ends ennor_ptat_n
