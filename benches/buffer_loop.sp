@@ -1,16 +1,17 @@
 ENNOR follower loop gain with its divider and first-stage load
 
 .param s_vcc=0 s_pg=0 s_pc=0 s_ng=0 s_vbe=0 s_top=0 s_mid=0 s_o1=0
-.param s_bias_b=0 s_bias_b1=0 s_bias_vr=0 s_bias_x=0
+.param s_bias_b=0 s_bias_b1=0 s_bias_vr=0 s_bias_x=0 s_bias_p3=0 s_bias_p4=0 s_bias_p5=0
 .param s_buf_tail=0 s_buf_mirror=0 s_buf_tail_1=0 s_buf_tail_2=0 s_buf_tail_3=0 s_buf_tail_4=0
 .param s_buf_inp_1=0 s_buf_inp_2=0 s_buf_inp_3=0 s_buf_inp_4=0 s_buf_inp_5=0 s_buf_inp_6=0
 .param s_buf_inp_7=0 s_buf_inn_1=0 s_buf_inn_2=0 s_buf_inn_3=0 s_buf_inn_4=0 s_buf_inn_5=0
 .param s_buf_inn_6=0 s_buf_inn_7=0
 .param s_div_upper_1=0 s_div_upper_2=0 s_div_upper_3=0 s_div_lower_1=0 s_div_lower_2=0 s_div_lower_3=0
 
-.nodeset v(vcc)={s_vcc} v(pg)={s_pg} v(pc)={s_pc} v(ng)={s_ng} v(vbe)={s_vbe} v(vbe_in)={s_vbe}
-.nodeset v(top)={s_top} v(top_in)={s_top} v(mid)={s_mid} v(o1)={s_o1}
+.nodeset v(vcc)={s_vcc} v(pg)={s_pg} v(pc)={s_pc} v(ng)={s_ng} v(vbe)={s_vbe}
+.nodeset v(top)={s_top} v(fb)={s_top} v(top_in)={s_top} v(mid)={s_mid} v(o1)={s_o1}
 .nodeset v(xbias.b)={s_bias_b} v(xbias.b1)={s_bias_b1} v(xbias.vr)={s_bias_vr} v(xbias.x)={s_bias_x}
+.nodeset v(xbias.p3)={s_bias_p3} v(xbias.p4)={s_bias_p4} v(xbias.p5)={s_bias_p5}
 .nodeset v(xbuf.tail)={s_buf_tail} v(xbuf.mirror)={s_buf_mirror} v(xbuf.tail_1)={s_buf_tail_1}
 .nodeset v(xbuf.tail_2)={s_buf_tail_2} v(xbuf.tail_3)={s_buf_tail_3} v(xbuf.tail_4)={s_buf_tail_4}
 .nodeset v(xbuf.inp_1)={s_buf_inp_1} v(xbuf.inp_2)={s_buf_inp_2} v(xbuf.inp_3)={s_buf_inp_3}
@@ -29,15 +30,13 @@ xbias vcc 0 pg pc ng ennor_bias
 xstart vcc 0 pg pc ng ennor_start
 xctat vcc 0 pg pc vbe ennor_ctat
 
-* loop probe
-* the inverting input is the output node inside ennor_buffer, so the loop cannot be
-* opened at a port. vprobe drives the non-inverting input and T = H / (1 - H), with
-* H = top / vbe_in, which assumes a symmetric pair. The feedback side has its drain
-* on the output, so this reads the phase margin about 8 deg high against a return
-* ratio taken at the gates of the feedback side
-vprobe vbe_in vbe dc 0 ac 1
+* loop probe at the inverting input
+* vbreak and iinj give the two-port admittances across the break, and
+* T = (Yxy + Yyx) / (Yxx + Yyy) keeps the gate load of the feedback side
+vbreak fb top dc 0 ac 0
+iinj 0 top dc 0 ac 0
 vtail tail_return 0 dc 0
-xbuf vcc tail_return ng vbe_in top ennor_buffer
+xbuf vcc tail_return ng vbe fb top ennor_buffer
 vdiv top top_in dc 0
 xdiv top_in mid 0 ennor_divider
 xs1 vcc 0 pg pc ng mid o1 ennor_ptat_p
@@ -49,8 +48,8 @@ cw_mid mid 0 5f
 cw_o1 o1 0 5f
 
 .control
-save vsup#branch vdiv#branch vtail#branch vcc vbe vbe_in top mid pg pc ng o1
-save xbias.b xbias.b1 xbias.vr xbias.x
+save vsup#branch vdiv#branch vtail#branch vcc vbe fb top vbreak#branch mid pg pc ng o1
+save xbias.b xbias.b1 xbias.vr xbias.x xbias.p3 xbias.p4 xbias.p5
 save xbuf.tail xbuf.mirror xbuf.tail_1 xbuf.tail_2 xbuf.tail_3 xbuf.tail_4
 save xbuf.inp_1 xbuf.inp_2 xbuf.inp_3 xbuf.inp_4 xbuf.inp_5 xbuf.inp_6 xbuf.inp_7
 save xbuf.inn_1 xbuf.inn_2 xbuf.inn_3 xbuf.inn_4 xbuf.inn_5 xbuf.inn_6 xbuf.inn_7
@@ -67,7 +66,7 @@ foreach node vcc pg pc ng vbe top mid o1
   let seed = v($node)[last]
   alterparam s_$node = $&seed
 end
-foreach node b b1 vr x
+foreach node b b1 vr x p3 p4 p5
   let seed = v(xbias.$node)[last]
   alterparam s_bias_$node = $&seed
 end
@@ -90,9 +89,20 @@ let op_itail = i(vtail)
 echo "vbe top mid idiv itail" > buffer_loop_op.dat
 echo "$&op_vbe $&op_top $&op_mid $&op_idiv $&op_itail" >> buffer_loop_op.dat
 
+alter vbreak acmag=1
 ac dec 20 1 100meg
-let h = v(top) / v(vbe_in)
-let loop = h / (1 - h)
+let v_vs = v(top)
+let i_vs = i(vbreak)
+alter vbreak acmag=0
+alter iinj acmag=1
+ac dec 20 1 100meg
+let v_is = v(top)
+let i_is = i(vbreak)
+let sum_x = (i_is + 1) / v_is
+let sum_y = -i_is / v_is
+let yxy = ac1.i_vs - sum_x * ac1.v_vs
+let yyy = -ac1.i_vs - sum_y * ac1.v_vs
+let loop = (sum_x + sum_y) / (sum_x - yxy + yyy) - 1
 let tre = real(loop)
 let tim = imag(loop)
 set wr_singlescale

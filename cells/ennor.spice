@@ -6,7 +6,8 @@ xstart VDD VSS PG PC NG ennor_start
 
 * halved vbe
 xctat VDD VSS PG PC VBE ennor_ctat
-xbuf VDD VSS NG VBE TOP ennor_buffer
+* the follower input FB is its own port, so the loop can be opened in its bench
+xbuf VDD VSS NG VBE TOP TOP ennor_buffer
 xdiv TOP MID VSS ennor_divider
 
 * ptat steps

@@ -1,4 +1,4 @@
-.subckt ennor_buffer VDD VSS NG VBE TOP
+.subckt ennor_buffer VDD VSS NG VBE FB TOP
 
 * tail 3 I_U
 * five 50 um segments of six 0.5 um fingers, the NG sink density at 6 I_P
@@ -11,7 +11,7 @@ xtail5 tail_4 NG VSS VSS sg13_lv_nmos w=3u l=50u ng=6
 * input pair
 * the feedback side runs at VDS = VGS and the vbe side near the mirror level, so
 * each device is a chain of eight 12 um segments, which holds the drain-voltage
-* offset under 0.7 mV. w/l = 1.2/96 keeps VGS above 5 VT at ff and 70 C and the
+* offset under 0.7 mV. w/l = 1.2/96 keeps VGS near 5 VT at ff and 70 C and the
 * tail above 4 VT at ss and 70 C
 xinp1 mirror VBE inp_1 VSS sg13_lv_nmos w=1.2u l=12u
 xinp2 inp_1 VBE inp_2 VSS sg13_lv_nmos w=1.2u l=12u
@@ -21,14 +21,14 @@ xinp5 inp_4 VBE inp_5 VSS sg13_lv_nmos w=1.2u l=12u
 xinp6 inp_5 VBE inp_6 VSS sg13_lv_nmos w=1.2u l=12u
 xinp7 inp_6 VBE inp_7 VSS sg13_lv_nmos w=1.2u l=12u
 xinp8 inp_7 VBE tail VSS sg13_lv_nmos w=1.2u l=12u
-xinn1 TOP TOP inn_1 VSS sg13_lv_nmos w=1.2u l=12u
-xinn2 inn_1 TOP inn_2 VSS sg13_lv_nmos w=1.2u l=12u
-xinn3 inn_2 TOP inn_3 VSS sg13_lv_nmos w=1.2u l=12u
-xinn4 inn_3 TOP inn_4 VSS sg13_lv_nmos w=1.2u l=12u
-xinn5 inn_4 TOP inn_5 VSS sg13_lv_nmos w=1.2u l=12u
-xinn6 inn_5 TOP inn_6 VSS sg13_lv_nmos w=1.2u l=12u
-xinn7 inn_6 TOP inn_7 VSS sg13_lv_nmos w=1.2u l=12u
-xinn8 inn_7 TOP tail VSS sg13_lv_nmos w=1.2u l=12u
+xinn1 TOP FB inn_1 VSS sg13_lv_nmos w=1.2u l=12u
+xinn2 inn_1 FB inn_2 VSS sg13_lv_nmos w=1.2u l=12u
+xinn3 inn_2 FB inn_3 VSS sg13_lv_nmos w=1.2u l=12u
+xinn4 inn_3 FB inn_4 VSS sg13_lv_nmos w=1.2u l=12u
+xinn5 inn_4 FB inn_5 VSS sg13_lv_nmos w=1.2u l=12u
+xinn6 inn_5 FB inn_6 VSS sg13_lv_nmos w=1.2u l=12u
+xinn7 inn_6 FB inn_7 VSS sg13_lv_nmos w=1.2u l=12u
+xinn8 inn_7 FB tail VSS sg13_lv_nmos w=1.2u l=12u
 
 * mirror
 * the long diode lifts VSG to about 0.4 V, which lowers the vds of the vbe side

@@ -15,12 +15,12 @@ xipc PC su inj VSS sg13_lv_nmos w=0.15u l=0.13u
 xinj inj su NG VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * pull-down
-* five 50 um segments like the NG sinks, a quarter of the I_U width, so that the
-* restart is not released far below the operating point
-xpd1 su NG pd1 VSS sg13_lv_nmos w=0.25u l=50u
-xpd2 pd1 NG pd2 VSS sg13_lv_nmos w=0.25u l=50u
-xpd3 pd2 NG pd3 VSS sg13_lv_nmos w=0.25u l=50u
-xpd4 pd3 NG pd4 VSS sg13_lv_nmos w=0.25u l=50u
-xpd5 pd4 NG VSS VSS sg13_lv_nmos w=0.25u l=50u
+* five 50 um segments like the NG sinks at half the I_U width; it then sinks I_U/2,
+* about 2.6 times the pull-up at ff 70 C, and releases a restart as late as that allows
+xpd1 su NG pd1 VSS sg13_lv_nmos w=0.5u l=50u
+xpd2 pd1 NG pd2 VSS sg13_lv_nmos w=0.5u l=50u
+xpd3 pd2 NG pd3 VSS sg13_lv_nmos w=0.5u l=50u
+xpd4 pd3 NG pd4 VSS sg13_lv_nmos w=0.5u l=50u
+xpd5 pd4 NG VSS VSS sg13_lv_nmos w=0.5u l=50u
 
 .ends ennor_start
