@@ -33,7 +33,7 @@ xmrb mr_1 vr VSS VSS sg13_lv_nmos w=0.3u l=100u
 * 0 to 70 C, which lifts the zero-slope level of VREF into its window.
 * the steps are nmos pairs because a pmos pair collapses to VSS while the start-up
 * overdrives NG, which turns the triode device off and stalls the loop. each input
-* has a short self-cascode on its drain against drain-induced barrier lowering
+* has a cascode gated from its pair's output against drain-induced barrier lowering
 xp5 p5 PG VDD VDD sg13_lv_pmos w=5u l=25u
 xp5c b PC p5 VDD sg13_lv_pmos w=5u l=2u
 xmb VSS VSS b b sg13_lv_pmos w=1u l=20u
@@ -44,7 +44,7 @@ xq1tc q1t_2 NG q1t_3 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq1td q1t_3 NG q1t_4 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq1te q1t_4 NG VSS VSS sg13_lv_nmos w=1u l=50u ng=2
 xq1i q1c b s1 VSS sg13_lv_nmos w=7.5u l=60u ng=15
-xq1s VDD b q1c VSS sg13_lv_nmos w=7.5u l=6u ng=15
+xq1s VDD b1 q1c VSS sg13_lv_nmos w=7.5u l=6u ng=15
 xq1d b1 b1 s1 VSS sg13_lv_nmos w=0.5u l=60u
 xq1f q1f PG VDD VDD sg13_lv_pmos w=5u l=25u
 xq1c b1 PC q1f VDD sg13_lv_pmos w=5u l=2u
@@ -55,7 +55,7 @@ xq2tc q2t_2 NG q2t_3 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq2td q2t_3 NG q2t_4 VSS sg13_lv_nmos w=1u l=50u ng=2
 xq2te q2t_4 NG VSS VSS sg13_lv_nmos w=1u l=50u ng=2
 xq2i q2c b1 s2 VSS sg13_lv_nmos w=7.5u l=60u ng=15
-xq2s VDD b1 q2c VSS sg13_lv_nmos w=7.5u l=6u ng=15
+xq2s VDD vr q2c VSS sg13_lv_nmos w=7.5u l=6u ng=15
 xq2d vr vr s2 VSS sg13_lv_nmos w=0.5u l=60u
 xq2f q2f PG VDD VDD sg13_lv_pmos w=5u l=25u
 xq2c vr PC q2f VDD sg13_lv_pmos w=5u l=2u

@@ -12,9 +12,9 @@ xnte nt_4 NG VSS VSS sg13_lv_nmos w={1u*k} l=50u ng={2*k}
 * the narrow diode holds its vds = vgs above 0.15 V, where a wide one would leave the
 * weak-inversion law below 4 VT
 xin ic IN s VSS sg13_lv_nmos w=4u l=60u ng=8
-* self-cascode: the short top device holds the input's drain a few VT above s, so
-* the 0.24 V supply range no longer reaches the input through drain-induced lowering
-xic VDD IN ic VSS sg13_lv_nmos w=4u l=6u ng=8
+* cascode gated from OUT, a step above IN, holds the input's drain about 0.13 V
+* above s, so the supply no longer reaches the input through drain-induced lowering
+xic VDD OUT ic VSS sg13_lv_nmos w=4u l=6u ng=8
 xdi OUT OUT s VSS sg13_lv_nmos w=0.5u l=60u
 
 * diode feed I_P, scaled by k

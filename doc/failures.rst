@@ -1,0 +1,51 @@
+Design failures
+===============
+
+Each failure met while the first cut was designed, with its cause and the fix that was taken. The runs are schematic simulations at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every mirror on NG was off by up to a third at ff and 70 C.
+     - A short NMOS diode in this kit carries its current at VGS = VDS of about 30 mV there, below 4 VT, so the diode conducted less than its saturated copies.
+     - Every NMOS on NG is a chain of five 50 um segments, which holds VGS = VDS above 5 VT.
+   * - I_U spread 7:1 over the corners and fell by half from 0 to 70 C.
+     - The two diodes that set the triode gate were wired with the gate on the source, so the gate voltage was set by the ratio of two leakages.
+     - Diodes wired gate to drain.
+   * - With two PMOS diodes on the triode gate, the zero-slope level of VREF lay at 0.60 to 0.64 V, above the typical window.
+     - The triode overdrive fell with temperature, so I_U fell by half from 0 to 70 C and steepened VBE.
+     - The triode gate is a diode plus two PTAT steps, which sets the overdrive with little temperature and process spread.
+   * - The reference fell back to zero current 0.1 ms after the kick and grew again from leakage for 10 ms.
+     - The start-up overdrives NG, so the NG sinks of the PMOS-pair PTAT steps on the triode gate pulled their outputs to VSS and turned the triode device off.
+     - The PTAT steps of the bias are NMOS pairs, whose outputs cannot collapse that way.
+   * - The NMOS stage added almost no PTAT slope.
+     - Its wide diode ran at VGS = VDS below 4 VT, where the subthreshold law depends on VDS.
+     - A narrow 0.5 um by 60 um diode, with the density ratio set by the input's finger count.
+   * - Line regulation was 3.9 %/V at typical.
+     - The NMOS pair inputs have their drains on VDD, and drain-induced barrier lowering moved each step by 7 mV/V.
+     - A self-cascode on every NMOS pair input. The remaining 1.2 %/V is listed as pending.
+   * - After the self-cascodes the zero-slope level of VREF fell to 0.51 V, below the typical window.
+     - The cascodes lowered each NMOS step by about 12 mV, and I_U, which no longer fell with temperature, gave a lower extrapolated VBE.
+     - The triode gate starts from the VSG of a PMOS diode, so I_U falls about 20% from 0 to 70 C, and the stage order is P, P, P, N with a density ratio of 8 in the NMOS stage.
+   * - The follower tail drew 6.3 times the unit current where 3 was intended.
+     - A single 15 um by 50 um device does not scale with the 250 um NG chains.
+     - The tail is a chain at the NG density, six fingers of 0.5 um per segment.
+   * - The follower offset reached 10 to 78 mV.
+     - A wide pair left the feedback device, which runs at VDS = VGS, at about 2 VT.
+     - A narrow pair of eight series 12 um segments per side.
+   * - The follower loop could not be opened in its bench.
+     - The inverting input and the output were one net inside the cell.
+     - The inverting input is a port (FB), tied to TOP at the top level.
+   * - The power-up transient stopped on a timestep error as the npn13G2 passed 0.6 V.
+     - The default charge tolerance of 1e-14 C is coarse against the femtocoulombs that move here.
+     - chgtol is set to 1e-18 C for every simulation.
+   * - The DC, AC and noise analyses found a zero-current or a false operating point at ss and 0 C.
+     - Seeds on a dozen nets left the long NMOS chains and the follower's inner nets to Newton's starting guess, and the seed ramp began from a DC solution at full supply.
+     - Every net below the top is seeded (benches/seeds.py writes the seeds into the decks), the seed ramp starts from zero with uic, and the iteration limits are raised to 1000.
+   * - Decks failed on undefined parameters.
+     - A parameter named ln hid ngspice's logarithm, and parameter names with dots are not valid.
+     - Seed parameters are numbered (s0, s1, ...).
