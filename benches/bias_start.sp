@@ -4,14 +4,14 @@ vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1k
 
 xbias vdd 0 pg pc ng ennor_bias
+
+* start-up, with meters on its own supply and on the current it pulls from PG and PC
 vstart vdd vdds 0
 vipg pg pgs 0
 vipc pc pcs 0
 xstart vdds 0 pgs pcs ng ennor_start
 
-* mirror loads of the reference
-* 4.5 I_U of cascoded sources as repeated branches, the first one measured;
-* one 35u wide branch stops the ramp at fast 0 C on a timestep error
+* mirror loads, 4.5 I_U of cascoded sources with the first branch measured
 xlps1 ls1 pg vdd vdd sg13_lv_pmos w=10u l=25u
 xlpc1 ld1 pc ls1 vdd sg13_lv_pmos w=10u l=2u
 vibias ld1 ln1 0
@@ -38,8 +38,8 @@ xlns5 lk4 ng 0 0 sg13_lv_nmos w=7u l=50u ng=14
 xlpd lk lk vdd vdd sg13_lv_pmos w=10u l=2u
 
 * pull-up probe
-* a second start-up on a steady supply, with its node held at VSS by a high NG;
-* NG stops at 0.6 V because at full supply the pull-down's own gate current lifts the node
+* a second start-up on a steady supply, its node held at VSS through a high NG. NG
+* stays at 0.6 V because at full supply the pull-down's own gate current lifts the node
 vpsup psup 0 {vdd}
 vpng png 0 0.6
 vprobe psup pvdd 0
@@ -62,10 +62,11 @@ wrdata bias_start.dat ibias iinj idd
 
 let last = length(time) - 1
 let ipu_last = i(vprobe)[last]
+set ipu_value = "$&ipu_last"
 setplot new
 let index = 0
 setscale index
-let ipu = tran1.ipu_last
+let ipu = $ipu_value
 wrdata bias_start_pullup.dat ipu
 .endc
 

@@ -31,6 +31,7 @@ TAIL_FRACTION = 0.2
 DIP_ARMED = 0.99
 DIP_LEVEL = 0.9
 BEFORE_DIP = 0.5e-3
+CLAMP_LEVEL = 0.5
 PSRR_FREQUENCY = 100.0
 NOISE_LOW = 0.1
 NOISE_HIGH = 10.0
@@ -231,9 +232,30 @@ def mismatch(directory):
     return [("vref_v", vref), ("idd_na", idd * 1e9)], []
 
 
+def recovery(name, data, start, end):
+    time, vref, idd = data["time"], data["vref"], data["idd"]
+    before = interval_mean(time, vref, start - BEFORE_DIP, start)
+    before_idd = interval_mean(time, idd, start - BEFORE_DIP, start)
+    problems = []
+    check_window(problems, f"{name} vref before the event", before, VREF_MIN, VREF_MAX, "V")
+    check_window(problems, f"{name} idd before the event", before_idd, IDD_MIN, IDD_MAX, "nA")
+    check_window(problems, f"{name} final vref", vref[-1], VREF_MIN, VREF_MAX, "V")
+    check_window(problems, f"{name} final idd", idd[-1], IDD_MIN, IDD_MAX, "nA")
+    if problems:
+        return [], problems
+
+    after = time > end
+    span = np.concatenate(([end], time[after]))
+    samples = np.concatenate(([np.interp(end, time, vref)], vref[after]))
+    settle, reason = settle_time(span, samples, before)
+    if reason:
+        return [], [f"gate: {name} vref after the event {reason}"]
+    return [("t_restart_ms", (settle - end) * 1e3)], []
+
+
 def brown_out(directory):
     data = read_table(directory, "brown_out.dat", ["time", "vref", "idd", "vdd"])
-    time, vref, vdd = data["time"], data["vref"], data["vdd"]
+    time, vdd = data["time"], data["vdd"]
     check_order(time, "brown_out.dat time", strict=False)
 
     # dip and restore from the supply
@@ -249,24 +271,25 @@ def brown_out(directory):
     rise = fall + back[0]
     dip = crossing(time, vdd, fall, DIP_LEVEL * full)
     restore = crossing(time, vdd, rise, DIP_ARMED * full)
+    return recovery("brown_out.dat", data, dip, restore)
 
-    before = interval_mean(time, vref, dip - BEFORE_DIP, dip)
-    before_idd = interval_mean(time, data["idd"], dip - BEFORE_DIP, dip)
-    problems = []
-    check_window(problems, "brown_out.dat vref before the dip", before, VREF_MIN, VREF_MAX, "V")
-    check_window(problems, "brown_out.dat idd before the dip", before_idd, IDD_MIN, IDD_MAX, "nA")
-    check_window(problems, "brown_out.dat final vref", vref[-1], VREF_MIN, VREF_MAX, "V")
-    check_window(problems, "brown_out.dat final idd", data["idd"][-1], IDD_MIN, IDD_MAX, "nA")
-    if problems:
-        return [], problems
 
-    after = time > restore
-    span = np.concatenate(([restore], time[after]))
-    samples = np.concatenate(([np.interp(restore, time, vref)], vref[after]))
-    settle, reason = settle_time(span, samples, before)
-    if reason:
-        return [], [f"gate: brown_out.dat vref after the restore {reason}"]
-    return [("t_restart_ms", (settle - restore) * 1e3)], []
+def restart(directory):
+    data = read_table(directory, "restart.dat", ["time", "vref", "idd", "clamp"])
+    time, clamp = data["time"], data["clamp"]
+    check_order(time, "restart.dat time", strict=False)
+
+    # the clamp holds NG at VSS while its control is above half its height
+    level = CLAMP_LEVEL * clamp.max()
+    high = np.nonzero(clamp > level)[0]
+    if clamp.max() <= 0 or high.size == 0:
+        raise MeasureError("restart.dat: the clamp never closes")
+    low = np.nonzero(clamp[high[0]:] < level)[0]
+    if low.size == 0:
+        raise MeasureError("restart.dat: the clamp never opens again")
+    close = crossing(time, clamp, high[0], level)
+    release = crossing(time, clamp, high[0] + low[0], level)
+    return recovery("restart.dat", data, close, release)
 
 
 def tempco(directory):
@@ -412,6 +435,7 @@ BENCHES = {
     "noise": noise,
     "buffer_loop": buffer_loop,
     "bias_start": bias_start,
+    "restart": restart,
 }
 
 

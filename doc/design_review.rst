@@ -62,3 +62,83 @@ The plan was reviewed before the first circuit by reading it against the specifi
      - medium
      - The mismatch bench uses a 2 ms ramp and settle.
      - the CI log's run times
+
+Review of the first cut
+-----------------------
+
+The first cut changed the plan in eight places: the stage order P, P, P, N with a cascode on the NMOS pair input, NG chains of five 50 um segments, a triode gate built from a PMOS diode and two PTAT steps, a sixth port FB on the follower, a longer divider, a tunnelling pull-up, npn13G2 without self-heating, and operating points seeded on every net. The changed plan was reviewed in the same way, from the specification and the plan alone, with single-device runs on the kit's model cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Fast, 70 C. Gate tunnelling of the 3000 um2 of NMOS gates on NG takes 0.5 to 1.2 nA from the NG diode, so every NG sink falls 20 to 24% below its PG partner (3% at ss, 8 to 10% at tt). The stages then add a slope that no centring can hold within 150 ppm/C at both ss and ff.
+     - high
+     - Not fixed in the first cut. A source follower on NG that supplies the gate current, compensated for the 15 to 20 pF of the line, or NG sinks of 60 um2 with the NG diode at a higher density, is planned with the corner work. tc_box and line_regulation at fast are listed as pending.
+     - tempco and line at fast
+   * - 12
+     - Any corner. A short self-cascode on the NMOS pair input leaves the input with a few mV of VDS, so the short device, whose drain is on VDD, sets the current and carries up to 5.7 %/V into VREF.
+     - high
+     - The input cascode is gated from the pair's own output, a step above its input, which holds the input's drain about 0.13 V above the common source. Line regulation at typical fell from 1.2 to 0.79 %/V.
+     - line; mismatch
+   * - 13
+     - Fast, 70 C, 1.32 V. The tunnelling pull-up lifts the start-up node to 29 to 79 mV against a one-finger pull-down, so each injector passes up to 1.7% of I_U.
+     - medium
+     - A wider pull-down, which holds the node below 20 mV.
+     - bias_start (inj_pct) at fast
+   * - 14
+     - A 100 us dip discharges NG by only about 21 mV, so brown_out shows recovery, and the MIM kick of the rising edge helps it. The restart by the pull-up alone is never exercised.
+     - medium
+     - A restart bench that forces NG to VSS for 100 us with the supply steady and then releases it, with its own row.
+     - restart (restart_steady)
+   * - 15
+     - Slow, 0 C. MID has an impedance of 0.49 Gohm, and any capacitance from MID to VSS with no partner to TOP leaves MID low by 5.5 mV for every 17 fF, so it settles over 0.4 to 0.65 ms more.
+     - medium
+     - None in the schematic, whose start-up at slow is 1.2 ms. A MIM from TOP to MID matching the extracted unpartnered capacitance is planned with the layout.
+     - power_up (startup) at slow
+   * - 16
+     - The 0.15 um by 10 um tunnelling gate gives 35 pA at ss, 0 C, 1.08 V and 1.05 nA at ff, 70 C, 1.32 V, a 30:1 spread against the plan's 25:1 window.
+     - low
+     - The drawn current at ff, 70 C is budgeted at 1.1 nA, under 2% of the supply current.
+     - bias_start (ipu_pa)
+   * - 17
+     - Fast. The divider takes 5 to 6% of the follower tail, so the follower input shifts by 3 to 4.6 mV and VREF drifts by about 20 ppm/C.
+     - low
+     - Follows from finding 11, which restores the tail at fast.
+     - buffer_loop (idiv_pct, offset_mv) at fast
+   * - 18
+     - A bench that drives FB from a source removes the FB gate from TOP and reads the phase at the wrong frequency.
+     - low
+     - buffer_loop measures the return ratio in the closed loop by double injection in the wire from TOP to FB.
+     - buffer_loop
+
+Cases of a second review
+------------------------
+
+A second reading of the plan raised two cases, each checked by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Slow, 0 C. In brown_out the rising edge of VDD lifts the start-up node through the MIM capacitor, so a dead pull-up passes every row, while on the chip the bias can collapse with VDD steady and no kick. The case held: with NG forced to VSS for 100 us and then released, the reference at slow stays near 0.5 nA for the rest of the 12 ms run, with the start-up node stalled near 0.28 V.
+     - high
+     - The restart bench and its row at every corner. The start-up is still open and listed as pending.
+     - restart (restart_steady)
+   * - 20
+     - Slow, 1.08 V, 0 and 70 C. Line regulation and PSRR are specified on the extracted netlist, but the configuration of kind models judges the schematic, and 40 fF from VDD to MID would cost PSRR its margin.
+     - medium
+     - The drawn reference and its configuration ennor_layout, with the line and PSRR rows at the same limits, corners and temperatures, and the model compared with the extracted netlist. Not built yet and listed as pending.
+     - the ennor_layout configuration, when it is built

@@ -104,6 +104,22 @@ def brown_out_files(directory, level=0.55, idd_before=70e-9, idd_after=70e-9, st
     write(directory / "brown_out.dat", ("time", time), ("vref", vref), ("idd", idd), ("vdd", vdd))
 
 
+RESTART_TAU = 0.4e-3
+
+
+def restart_files(directory, level=0.55, idd_before=70e-9, idd_after=70e-9, step=0.9, tau=RESTART_TAU):
+    # NG held at VSS from 2 ms to 2.1 ms by a clamp whose control ramps over 1 us
+    close, release = 2e-3 + 0.5e-6, 2.1e-3 + 0.5e-6
+    time = np.unique(np.concatenate((
+        uneven_time(2e-3, 800), np.linspace(2e-3, 2.101e-3, 300), [close, release],
+        2.101e-3 + uneven_time(6e-3, 3000))))
+    clamp = np.interp(time, [0, 2e-3, 2.001e-3, 2.1e-3, 2.101e-3], [0, 0, 1.2, 1.2, 0])
+    recovery = level * (1 - step * np.exp(-np.maximum(time - release, 0) / tau))
+    vref = np.where(time < 1.4e-3, level + 0.01, np.where(time <= close, level, recovery))
+    idd = np.where(time < close, idd_before, np.where(time < release, 1e-9, idd_after))
+    write(directory / "restart.dat", ("time", time), ("vref", vref), ("idd", idd), ("clamp", clamp))
+
+
 TEMPS = np.arange(0.0, 75.0, 5.0)
 
 
@@ -177,6 +193,7 @@ BUILDERS = {
     "noise": noise_files,
     "buffer_loop": buffer_loop_files,
     "bias_start": bias_start_files,
+    "restart": restart_files,
 }
 
 FILES = {
@@ -193,6 +210,7 @@ FILES = {
                     "buffer_loop_op.dat": ["vbe", "top", "mid", "idiv", "itail"],
                     "buffer_loop_seed.dat": ["vbe", "idd"]},
     "bias_start": {"bias_start.dat": ["time", "ibias", "iinj", "idd"], "bias_start_pullup.dat": ["ipu"]},
+    "restart": {"restart.dat": ["time", "vref", "idd", "clamp"]},
 }
 
 FIGURES = {
@@ -205,6 +223,7 @@ FIGURES = {
     "noise": ["vn_uvrms"],
     "buffer_loop": ["gain_db", "pm_deg", "offset_mv", "idiv_pa", "idiv_pct"],
     "bias_start": ["t_settle_ms", "inj_pa", "inj_pct", "idd_na", "ipu_pa"],
+    "restart": ["t_restart_ms"],
 }
 
 EVERY_FILE = [(bench, name) for bench in FILES for name in FILES[bench]]
@@ -528,6 +547,37 @@ def test_brown_out_dip_too_early_fails(tmp_path):
     vdd = np.interp(time, [0, 0.3e-3, 0.31e-3, 0.4e-3, 0.41e-3], [1.2, 1.2, 0.5, 0.5, 1.2])
     write(tmp_path / "brown_out.dat", ("time", time), ("vref", 0.55), ("idd", 70e-9), ("vdd", vdd))
     assert_error("brown_out", tmp_path)
+
+
+# restart
+
+def test_restart_from_release(tmp_path):
+    restart_files(tmp_path)
+    code, figures, output = run("restart", tmp_path)
+    assert code == 0, output
+    assert figures["t_restart_ms"] == pytest.approx(RESTART_TAU * math.log(90) * 1e3, rel=2e-3)
+
+
+def test_restart_not_restarted(tmp_path):
+    restart_files(tmp_path, step=0.05, tau=20e-3)
+    assert "band" in assert_gated("restart", tmp_path)
+
+
+@pytest.mark.parametrize("change", [
+    {"level": 0.39}, {"level": 0.71}, {"idd_before": 19e-9}, {"idd_before": 410e-9},
+    {"idd_after": 19e-9}, {"idd_after": 410e-9},
+])
+def test_restart_window(change, tmp_path):
+    restart_files(tmp_path, **change)
+    assert_gated("restart", tmp_path)
+
+
+@pytest.mark.parametrize("levels", [[0, 0, 0, 0], [0, 1.2, 1.2, 1.2]])
+def test_restart_without_clamp_cycle_fails(levels, tmp_path):
+    time = uneven_time(6e-3, 2000)
+    clamp = np.interp(time, [0, 2e-3, 2.001e-3, 6e-3], levels)
+    write(tmp_path / "restart.dat", ("time", time), ("vref", 0.55), ("idd", 70e-9), ("clamp", clamp))
+    assert_error("restart", tmp_path)
 
 
 # tempco
