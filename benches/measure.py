@@ -403,7 +403,7 @@ def buffer_loop(directory):
 
 def bias_start(directory):
     data = read_table(directory, "bias_start.dat", ["time", "ibias", "iinj", "idd"])
-    pullup = read_table(directory, "bias_start_pullup.dat", ["ipu"], rows=1)
+    probe = read_table(directory, "bias_start_restart.dat", ["irestart"], rows=1)
     time = data["time"]
     check_order(time, "bias_start.dat time", strict=False)
     final = tail_mean(time, data["ibias"], TAIL_FRACTION)
@@ -421,7 +421,7 @@ def bias_start(directory):
         ("inj_pa", injected * 1e12),
         ("inj_pct", 100 * injected / final),
         ("idd_na", tail_mean(time, data["idd"], TAIL_FRACTION) * 1e9),
-        ("ipu_pa", pullup["ipu"][0] * 1e12),
+        ("restart_na", probe["irestart"][0] * 1e9),
     ], []
 
 

@@ -26,8 +26,8 @@ ENNOR output level over temperature, 0 to 70 C
 .nodeset v(xdut.xbias.s2)={s28} v(xdut.xbias.q2t_1)={s29} v(xdut.xbias.q2t_2)={s30} v(xdut.xbias.q2t_3)={s31}
 .nodeset v(xdut.xbias.q2t_4)={s32} v(xdut.xbias.q2c)={s33} v(xdut.xbias.q2f)={s34} v(xdut.xbias.nb_1)={s35}
 .nodeset v(xdut.xbias.nb_2)={s36} v(xdut.xbias.nb_3)={s37} v(xdut.xbias.nb_4)={s38} v(xdut.xstart.su)={s39}
-.nodeset v(xdut.xstart.inj)={s40} v(xdut.xstart.pd1)={s41} v(xdut.xstart.pd2)={s42} v(xdut.xstart.pd3)={s43}
-.nodeset v(xdut.xstart.pd4)={s44} v(xdut.vbe)={s45} v(xdut.xctat.pq)={s46} v(xdut.top)={s47}
+.nodeset v(xdut.xstart.sb)={s40} v(xdut.xstart.da)={s41} v(xdut.xstart.g)={s42} v(xdut.xstart.dd)={s43}
+.nodeset v(xdut.xstart.inj)={s44} v(xdut.vbe)={s45} v(xdut.xctat.pq)={s46} v(xdut.top)={s47}
 .nodeset v(xdut.xbuf.tail)={s48} v(xdut.xbuf.tail_1)={s49} v(xdut.xbuf.tail_2)={s50} v(xdut.xbuf.tail_3)={s51}
 .nodeset v(xdut.xbuf.tail_4)={s52} v(xdut.xbuf.mirror)={s53} v(xdut.xbuf.inp_1)={s54} v(xdut.xbuf.inp_2)={s55}
 .nodeset v(xdut.xbuf.inp_3)={s56} v(xdut.xbuf.inp_4)={s57} v(xdut.xbuf.inp_5)={s58} v(xdut.xbuf.inp_6)={s59}
@@ -141,15 +141,15 @@ let seed = v(xdut.xbias.nb_4)[last]
 alterparam s38 = $&seed
 let seed = v(xdut.xstart.su)[last]
 alterparam s39 = $&seed
-let seed = v(xdut.xstart.inj)[last]
+let seed = v(xdut.xstart.sb)[last]
 alterparam s40 = $&seed
-let seed = v(xdut.xstart.pd1)[last]
+let seed = v(xdut.xstart.da)[last]
 alterparam s41 = $&seed
-let seed = v(xdut.xstart.pd2)[last]
+let seed = v(xdut.xstart.g)[last]
 alterparam s42 = $&seed
-let seed = v(xdut.xstart.pd3)[last]
+let seed = v(xdut.xstart.dd)[last]
 alterparam s43 = $&seed
-let seed = v(xdut.xstart.pd4)[last]
+let seed = v(xdut.xstart.inj)[last]
 alterparam s44 = $&seed
 let seed = v(xdut.vbe)[last]
 alterparam s45 = $&seed

@@ -1,26 +1,41 @@
 .subckt ennor_start VDD VSS PG PC NG
 
 * pull-up
-* gate tunnelling of a narrow 10 um pmos, from about 20 pA at ss 0 C to 0.4 nA at ff 70 C
+* gate tunnelling of a narrow 10 um pmos, 22 pA at ss 0 C to 0.4 nA at ff 70 C with su at VSS
 xpu VDD su VDD VDD sg13_lv_pmos w=0.15u l=10u
 
 * kick
-* plus on VDD: with the plates the other way round the ramp stops on a timestep error
-xkick VDD su cap_cmim w=5u l=5u
+* small, because the kick capacitance is also what the pull-up must charge for a restart
+* with VDD steady
+xkick VDD su cap_cmim w=2u l=2u
+
+* detector
+* the stack sinks 0.13 nA at su = 0.15 V at ss 0 C and leaks 0.4 nA at ff 70 C with su at
+* VSS. the pmos copies I_U from PG, 1.4 nA at ff 70 C, and nothing while the loop is dead
+xda1 sb su da VSS sg13_lv_nmos w=0.3u l=10u
+xda2 da su VSS VSS sg13_lv_nmos w=0.3u l=10u
+xdb sb PG VDD VDD sg13_lv_pmos w=10u l=25u
+
+* driver
+* g is pulled down by an NG sink, not by an nmos on sb, because an nmos gate held at
+* VDD tunnels about 2 nA at ff 70 C. two 25 um pmos keep the off-state leakage in the pA range
+xdd1 g sb dd VDD sg13_lv_pmos w=0.15u l=25u
+xdd2 dd sb VDD VDD sg13_lv_pmos w=0.15u l=25u
+xdc g NG VSS VSS sg13_lv_nmos w=0.15u l=50u
 
 * injector
 * sources return to NG, so once the loop runs every gate sits an NG level below its source
-xipg PG su inj VSS sg13_lv_nmos w=0.15u l=0.13u
-xipc PC su inj VSS sg13_lv_nmos w=0.15u l=0.13u
-xinj inj su NG VSS sg13_lv_nmos w=0.15u l=0.13u
+xipg PG g inj VSS sg13_lv_nmos w=0.15u l=2u
+xipc PC g inj VSS sg13_lv_nmos w=0.15u l=2u
+xinj inj g NG VSS sg13_lv_nmos w=0.15u l=2u
 
 * pull-down
-* five 50 um segments like the NG sinks at half the I_U width; it then sinks I_U/2,
-* about 2.6 times the pull-up at ff 70 C, and releases a restart as late as that allows
-xpd1 su NG pd1 VSS sg13_lv_nmos w=0.5u l=50u
-xpd2 pd1 NG pd2 VSS sg13_lv_nmos w=0.5u l=50u
-xpd3 pd2 NG pd3 VSS sg13_lv_nmos w=0.5u l=50u
-xpd4 pd3 NG pd4 VSS sg13_lv_nmos w=0.5u l=50u
-xpd5 pd4 NG VSS VSS sg13_lv_nmos w=0.5u l=50u
+* about 0.6 I_U, which holds su near VSS against the 0.4 nA pull-up at ff 70 C where I_U
+* is only about 1.4 nA. 9 um2 of gate, because every um2 on NG leaks there
+xpd su NG VSS VSS sg13_lv_nmos w=0.15u l=60u
+
+cw_su su VSS 1f
+cw_sb sb VSS 1f
+cw_g g VSS 2f
 
 .ends ennor_start

@@ -175,12 +175,12 @@ def buffer_loop_files(directory, loop=None, vbe=0.51, top=0.512, idiv=250e-12, i
     write_point(directory / "buffer_loop_seed.dat", **(seed or {"vbe": 0.51, "idd": 30e-9}))
 
 
-def bias_start_files(directory, ibias=None, iinj=None, time=None, ipu=20e-12):
+def bias_start_files(directory, ibias=None, iinj=None, time=None, irestart=3e-6):
     time = uneven_time(2e-3, 4000) if time is None else time
     ibias = 5e-9 * (1 - np.exp(-time / 0.1e-3)) if ibias is None else ibias
     iinj = 50e-12 if iinj is None else iinj
     write(directory / "bias_start.dat", ("time", time), ("ibias", ibias), ("iinj", iinj), ("idd", 30e-9))
-    write_point(directory / "bias_start_pullup.dat", ipu=ipu)
+    write_point(directory / "bias_start_restart.dat", irestart=irestart)
 
 
 BUILDERS = {
@@ -209,7 +209,7 @@ FILES = {
     "buffer_loop": {"buffer_loop.dat": ["frequency", "tre", "tim"],
                     "buffer_loop_op.dat": ["vbe", "top", "mid", "idiv", "itail"],
                     "buffer_loop_seed.dat": ["vbe", "idd"]},
-    "bias_start": {"bias_start.dat": ["time", "ibias", "iinj", "idd"], "bias_start_pullup.dat": ["ipu"]},
+    "bias_start": {"bias_start.dat": ["time", "ibias", "iinj", "idd"], "bias_start_restart.dat": ["irestart"]},
     "restart": {"restart.dat": ["time", "vref", "idd", "clamp"]},
 }
 
@@ -222,7 +222,7 @@ FIGURES = {
     "psrr": ["psrr_db"],
     "noise": ["vn_uvrms"],
     "buffer_loop": ["gain_db", "pm_deg", "offset_mv", "idiv_pa", "idiv_pct"],
-    "bias_start": ["t_settle_ms", "inj_pa", "inj_pct", "idd_na", "ipu_pa"],
+    "bias_start": ["t_settle_ms", "inj_pa", "inj_pct", "idd_na", "restart_na"],
     "restart": ["t_restart_ms"],
 }
 
@@ -832,7 +832,7 @@ def test_bias_start_figures(tmp_path):
     assert figures["inj_pa"] == pytest.approx(50, rel=1e-4)
     assert figures["inj_pct"] == pytest.approx(1.0, rel=1e-4)
     assert figures["idd_na"] == pytest.approx(30, rel=1e-6)
-    assert figures["ipu_pa"] == pytest.approx(20, rel=1e-6)
+    assert figures["restart_na"] == pytest.approx(3000, rel=1e-6)
 
 
 @pytest.mark.parametrize("step", [0.5, -0.5])
