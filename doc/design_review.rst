@@ -41,7 +41,7 @@ The plan was reviewed before the first circuit by reading it against the specifi
      - Brown-out with VDD present, slow, 0 C. A plain leakage pull-up gives 0.5 pA or less and needs 0.1 to 1 s to restart, and sizing it up breaks the 0.5 nA draw at fast and 70 C.
      - medium
      - A restart current of at least 20 pA at slow and 0 C from a source with a narrower spread than subthreshold leakage, and a brown-out bench.
-     - brown_out (t_restart_ms); bias_start (ipu_pa)
+     - brown_out and restart (t_restart_ms); bias_start (restart_na)
    * - 7
      - Slow, 1.08 V, 70 C. VBE is lowest there, so the follower tail loses 25 to 60 mV while 4 VT grows, and it can enter triode.
      - medium
@@ -90,7 +90,7 @@ The first cut changed the plan in eight places: the stage order P, P, P, N with 
    * - 13
      - Fast, 70 C, 1.32 V. The tunnelling pull-up lifts the start-up node to 29 to 79 mV against a one-finger pull-down, so each injector passes up to 1.7% of I_U.
      - medium
-     - A wider pull-down, which holds the node below 20 mV.
+     - The injector gates are driven from a detector and driver (finding 19), and the injectors are 2 um long. The start-up puts 4 pA into NG at fast, 0.19% of I_U.
      - bias_start (inj_pct) at fast
    * - 14
      - A 100 us dip discharges NG by only about 21 mV, so brown_out shows recovery, and the MIM kick of the rising edge helps it. The restart by the pull-up alone is never exercised.
@@ -105,8 +105,8 @@ The first cut changed the plan in eight places: the stage order P, P, P, N with 
    * - 16
      - The 0.15 um by 10 um tunnelling gate gives 35 pA at ss, 0 C, 1.08 V and 1.05 nA at ff, 70 C, 1.32 V, a 30:1 spread against the plan's 25:1 window.
      - low
-     - The drawn current at ff, 70 C is budgeted at 1.1 nA, under 2% of the supply current.
-     - bias_start (ipu_pa)
+     - The drawn current at ff, 70 C is budgeted at 1.1 nA, under 2% of the supply current. The whole start-up draws 0.88 nA there.
+     - bias_start (idd_na) at fast
    * - 17
      - Fast. The divider takes 5 to 6% of the follower tail, so the follower input shifts by 3 to 4.6 mV and VREF drifts by about 20 ppm/C.
      - low
@@ -135,10 +135,55 @@ A second reading of the plan raised two cases, each checked by the shortest run 
    * - 19
      - Slow, 0 C. In brown_out the rising edge of VDD lifts the start-up node through the MIM capacitor, so a dead pull-up passes every row, while on the chip the bias can collapse with VDD steady and no kick. The case held: with NG forced to VSS for 100 us and then released, the reference at slow stays near 0.5 nA for the rest of the 12 ms run, with the start-up node stalled near 0.28 V.
      - high
-     - The restart bench and its row at every corner. The start-up is still open and listed as pending.
+     - The restart bench and its row at every corner. The start-up node now drives the injector through a detector and a driver (findings 21 to 26), and the reference restarts in 1.82 ms at slow, 0.37 ms at typical and 1.76 ms at fast.
      - restart (restart_steady)
    * - 20
      - Slow, 1.08 V, 0 and 70 C. Line regulation and PSRR are specified on the extracted netlist, but the configuration of kind models judges the schematic, and 40 fF from VDD to MID would cost PSRR its margin.
      - medium
      - The drawn reference and its configuration ennor_layout, with the line and PSRR rows at the same limits, corners and temperatures, and the model compared with the extracted netlist. Not built yet and listed as pending.
      - the ennor_layout configuration, when it is built
+
+Review of the start-up change
+-----------------------------
+
+The start-up node alone could not turn the injector on at slow, 0 C, because the tunnelling pull-up falls to 6 pA at 0.3 V while the injector needs about 0.5 V above NG. Two inverting stages were therefore placed between the start-up node and the injector gates: a detector, in which an NMOS stack on the start-up node works against a PMOS copy of I_U from PG, and a driver. The change was reviewed from the specification, the plan and a description of the change, with DC runs of single devices and of the start-up cell. The fixes below are in the cell as committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Fast, 70 C, 1.32 V, loop running. The driver NMOS has its gate at VDD and tunnels 2.05 nA, the detector stack leaks 0.38 nA and the pull-up takes 0.40 nA, so the start-up draws 2.0 to 2.9 nA against the 0.5 nA budget.
+     - high
+     - The driver output is pulled down by a 50 um NMOS on NG, so no NMOS gate sits at VDD once the loop runs. The start-up draws 0.88 nA at fast, still above the 0.5 nA budget, of which the pull-up takes 0.40 nA and the detector stack most of the rest.
+     - bias_start (idd_na) at fast
+   * - 22
+     - Fast, 70 C. The unit current settles near 1.4 nA, outside its 2.5 to 12 nA window, and every figure of the change at fast was taken in that state.
+     - high
+     - Not fixed. The cause is finding 11, and tc_box and line_regulation at fast are listed as pending.
+     - tempco and line at fast
+   * - 23
+     - Fast, 70 C. The 40 um2 pull-down draws 12 to 46 pA of gate current from NG and the detector PMOS puts 3 to 19 pA into PG, 1.1 to 1.3% of I_U against the 1% budget.
+     - medium
+     - One pull-down of 0.15 um by 60 um, 9 um2. The start-up's net current into NG is 4 pA at fast, -10 pA at slow and -23 pA at typical, under 0.5% of I_U.
+     - bias_start (inj_pa, inj_pct)
+   * - 24
+     - Slow, 0 C. The injector is released as soon as the pull-down sinks the pull-up's 22 pA, so the start-up drive stops near 1% of I_U and the restart takes 1.5 ms for the bias alone.
+     - medium
+     - No hysteresis was added. The kick capacitor is 2 um by 2 um and the detector stack 6 um2, so the pull-up charges the node quickly, and the whole reference restarts within 2 ms at every corner. In each restart run VREF stays within 1% of its final value from the restart time to the end of the 12 ms run, which an oscillation would break.
+     - restart (restart_steady)
+   * - 25
+     - Fast, 70 C, 1.08 V, loop collapsed with NG 20 mV above VSS. The pull-down's leakage can exceed the whole pull-up, and restart then rests on the detector's leakage.
+     - medium
+     - Partly: the single l = 60 um pull-down leaks about 0.6 times the reviewed one. The case at 1.08 V and 70 C on ff is not a corner of the sign-off and was not run, and it is listed as pending.
+     - none yet
+   * - 26
+     - Slow, 0 C. With the start-up node at VSS and PG at VDD the injector is off, so a supply ramp of milliseconds, which gives almost no kick, relies on the pull-up.
+     - low
+     - The kick is kept. The restart bench, where VDD is steady and there is no kick at all, shows the pull-up starting the reference at every corner. A bench with a slow ramp was not run.
+     - restart (restart_steady)

@@ -49,3 +49,18 @@ Each failure met while the first cut was designed, with its cause and the fix th
    * - Decks failed on undefined parameters.
      - A parameter named ln hid ngspice's logarithm, and parameter names with dots are not valid.
      - Seed parameters are numbered (s0, s1, ...).
+   * - With VDD steady and NG released from VSS, the reference at slow stayed near 0.5 nA for the whole 12 ms restart run.
+     - The tunnelling pull-up gives 22 pA at VSS but only 6 pA at 0.3 V, and the pull-down on the node still sinks about 8 pA with NG at 0.1 V, so the node stalled near 0.28 V while the injector gates needed about 0.5 V above NG.
+     - The node drives a detector, an NMOS stack working against a PMOS copy of I_U from PG, and a driver that lifts the injector gates to VDD while the loop is dead.
+   * - With the detector in place the start-up drew 2 to 3 nA at fast.
+     - The driver NMOS held its gate at VDD once the loop ran, and a thin-oxide gate at full supply tunnels about 2 nA at ff and 70 C.
+     - The driver output is pulled down by a 50 um NMOS on NG, so only PMOS gates see the detector output.
+   * - The restart took 3.6 ms at slow.
+     - The pull-up of about 15 pA had to charge the 5 um by 5 um kick capacitor and 12 um2 of detector gate before the detector tripped.
+     - A 2 um by 2 um kick capacitor and a 6 um2 detector stack. The restart takes 1.8 ms at slow.
+   * - bias_start stopped on a timestep error within 0.2 ms at every corner.
+     - Zero-volt meters in series with PG and PC, lines of about 20 pF driven by nanoamps, left their branch currents unresolved.
+     - The bench measures the injected current with a meter on the start-up's NG port and the bias current with a meter at the source of a load diode.
+   * - bias_start printed no settling time.
+     - At fast the unit current was still falling at the end of the 2 ms run.
+     - The run is 15 ms long, and the settling time is printed at every corner.
