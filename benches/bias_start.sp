@@ -56,11 +56,10 @@ wrdata bias_start.dat ibias iinj idd
 
 let last = length(time) - 1
 let restart_last = i(vrng)[last]
-set restart_value = "$&restart_last"
 setplot new
 let index = 0
 setscale index
-let irestart = $restart_value
+let irestart = tran1.restart_last
 wrdata bias_start_restart.dat irestart
 .endc
 

@@ -11,7 +11,7 @@ xkick VDD su cap_cmim w=2u l=2u
 
 * detector
 * the stack sinks 0.13 nA at su = 0.15 V at ss 0 C and leaks 0.4 nA at ff 70 C with su at
-* VSS. the pmos copies I_U from PG, 1.4 nA at ff 70 C, and nothing while the loop is dead
+* VSS. the pmos copies I_U from PG, about 2 nA at ff 70 C, and nothing while the loop is dead
 xda1 sb su da VSS sg13_lv_nmos w=0.3u l=10u
 xda2 da su VSS VSS sg13_lv_nmos w=0.3u l=10u
 xdb sb PG VDD VDD sg13_lv_pmos w=10u l=25u
@@ -31,7 +31,7 @@ xinj inj g NG VSS sg13_lv_nmos w=0.15u l=2u
 
 * pull-down
 * about 0.6 I_U, which holds su near VSS against the 0.4 nA pull-up at ff 70 C where I_U
-* is only about 1.4 nA. 9 um2 of gate, because every um2 on NG leaks there
+* is only about 2 nA. 9 um2 of gate, because every um2 on NG leaks there
 xpd su NG VSS VSS sg13_lv_nmos w=0.15u l=60u
 
 cw_su su VSS 1f

@@ -507,27 +507,37 @@ def test_mismatch_prints_outside_window(vref, idd, tmp_path):
     assert figures == pytest.approx({"vref_v": vref, "idd_na": idd * 1e9})
 
 
-# brown_out
+# brown_out and restart
 
-def test_brown_out_restart_from_restore(tmp_path):
-    brown_out_files(tmp_path)
-    code, figures, output = run("brown_out", tmp_path)
+RECOVERIES = {
+    "brown_out": (brown_out_files, BROWN_TAU * math.log(80)),
+    "restart": (restart_files, RESTART_TAU * math.log(90)),
+}
+
+
+@pytest.mark.parametrize("bench", RECOVERIES)
+def test_restart_time_from_event(bench, tmp_path):
+    builder, expected = RECOVERIES[bench]
+    builder(tmp_path)
+    code, figures, output = run(bench, tmp_path)
     assert code == 0, output
-    assert figures["t_restart_ms"] == pytest.approx(BROWN_TAU * math.log(80) * 1e3, rel=2e-3)
+    assert figures["t_restart_ms"] == pytest.approx(expected * 1e3, rel=2e-3)
 
 
-def test_brown_out_not_restarted(tmp_path):
-    brown_out_files(tmp_path, step=0.05, tau=10e-3)
-    assert "band" in assert_gated("brown_out", tmp_path)
+@pytest.mark.parametrize("bench", RECOVERIES)
+def test_not_restarted(bench, tmp_path):
+    RECOVERIES[bench][0](tmp_path, step=0.05, tau=20e-3)
+    assert "band" in assert_gated(bench, tmp_path)
 
 
+@pytest.mark.parametrize("bench", RECOVERIES)
 @pytest.mark.parametrize("change", [
     {"level": 0.39}, {"level": 0.71}, {"idd_before": 19e-9}, {"idd_before": 410e-9},
     {"idd_after": 19e-9}, {"idd_after": 410e-9},
 ])
-def test_brown_out_window(change, tmp_path):
-    brown_out_files(tmp_path, **change)
-    assert_gated("brown_out", tmp_path)
+def test_recovery_window(bench, change, tmp_path):
+    RECOVERIES[bench][0](tmp_path, **change)
+    assert_gated(bench, tmp_path)
 
 
 @pytest.mark.parametrize("levels", [
@@ -547,29 +557,6 @@ def test_brown_out_dip_too_early_fails(tmp_path):
     vdd = np.interp(time, [0, 0.3e-3, 0.31e-3, 0.4e-3, 0.41e-3], [1.2, 1.2, 0.5, 0.5, 1.2])
     write(tmp_path / "brown_out.dat", ("time", time), ("vref", 0.55), ("idd", 70e-9), ("vdd", vdd))
     assert_error("brown_out", tmp_path)
-
-
-# restart
-
-def test_restart_from_release(tmp_path):
-    restart_files(tmp_path)
-    code, figures, output = run("restart", tmp_path)
-    assert code == 0, output
-    assert figures["t_restart_ms"] == pytest.approx(RESTART_TAU * math.log(90) * 1e3, rel=2e-3)
-
-
-def test_restart_not_restarted(tmp_path):
-    restart_files(tmp_path, step=0.05, tau=20e-3)
-    assert "band" in assert_gated("restart", tmp_path)
-
-
-@pytest.mark.parametrize("change", [
-    {"level": 0.39}, {"level": 0.71}, {"idd_before": 19e-9}, {"idd_before": 410e-9},
-    {"idd_after": 19e-9}, {"idd_after": 410e-9},
-])
-def test_restart_window(change, tmp_path):
-    restart_files(tmp_path, **change)
-    assert_gated("restart", tmp_path)
 
 
 @pytest.mark.parametrize("levels", [[0, 0, 0, 0], [0, 1.2, 1.2, 1.2]])
