@@ -10,30 +10,34 @@ vstart vdd vdds 0
 vinj ngs ng 0
 xstart vdds 0 pg pc ngs ennor_start
 
-* mirror loads, 4.5 I_U of cascoded sources with the first branch measured
-xlps1 ls1 pg vdd vdd sg13_lv_pmos w=10u l=25u
-xlpc1 ld1 pc ls1 vdd sg13_lv_pmos w=10u l=2u
+* mirror loads
+* the five cascoded I_U sources of the reference, with the first branch measured
+xlps1 ls1 pg vdd vdd sg13_lv_pmos w=4u l=10u
+xlpc1 ld1 pc ls1 vdd sg13_lv_pmos w=2u l=1u
 xlnd1 ld1 ld1 lm 0 sg13_lv_nmos w=2u l=2u
 vibias lm 0 0
-xlps2 ls2 pg vdd vdd sg13_lv_pmos w=10u l=25u
-xlpc2 ld2 pc ls2 vdd sg13_lv_pmos w=10u l=2u
+xlps2 ls2 pg vdd vdd sg13_lv_pmos w=4u l=10u
+xlpc2 ld2 pc ls2 vdd sg13_lv_pmos w=2u l=1u
 xlnd2 ld2 ld2 0 0 sg13_lv_nmos w=2u l=2u
-xlps3 ls3 pg vdd vdd sg13_lv_pmos w=10u l=25u
-xlpc3 ld3 pc ls3 vdd sg13_lv_pmos w=10u l=2u
+xlps3 ls3 pg vdd vdd sg13_lv_pmos w=4u l=10u
+xlpc3 ld3 pc ls3 vdd sg13_lv_pmos w=2u l=1u
 xlnd3 ld3 ld3 0 0 sg13_lv_nmos w=2u l=2u
-xlps4 ls4 pg vdd vdd sg13_lv_pmos w=10u l=25u
-xlpc4 ld4 pc ls4 vdd sg13_lv_pmos w=10u l=2u
+xlps4 ls4 pg vdd vdd sg13_lv_pmos w=4u l=10u
+xlpc4 ld4 pc ls4 vdd sg13_lv_pmos w=2u l=1u
 xlnd4 ld4 ld4 0 0 sg13_lv_nmos w=2u l=2u
-xlps5 ls5 pg vdd vdd sg13_lv_pmos w=5u l=25u
-xlpc5 ld5 pc ls5 vdd sg13_lv_pmos w=5u l=2u
-xlnd5 ld5 ld5 0 0 sg13_lv_nmos w=1u l=2u
+xlps5 ls5 pg vdd vdd sg13_lv_pmos w=4u l=10u
+xlpc5 ld5 pc ls5 vdd sg13_lv_pmos w=2u l=1u
+xlnd5 ld5 ld5 0 0 sg13_lv_nmos w=2u l=2u
 
-* NG sinks as five 50 um segments, 1750 um2 in all
-xlns1 lk ng lk1 0 sg13_lv_nmos w=7u l=50u ng=14
-xlns2 lk1 ng lk2 0 sg13_lv_nmos w=7u l=50u ng=14
-xlns3 lk2 ng lk3 0 sg13_lv_nmos w=7u l=50u ng=14
-xlns4 lk3 ng lk4 0 sg13_lv_nmos w=7u l=50u ng=14
-xlns5 lk4 ng 0 0 sg13_lv_nmos w=7u l=50u ng=14
+* the NG sinks of the reference: three stage sinks, the output stage tail and the follower tail
+xlns1 lk ng lk1 0 sg13_lv_nmos w=0.35u l=87.5u
+xlns1b lk1 ng 0 0 sg13_lv_nmos w=0.35u l=87.5u
+xlns2 lk ng lk2 0 sg13_lv_nmos w=0.35u l=87.5u
+xlns2b lk2 ng 0 0 sg13_lv_nmos w=0.35u l=87.5u
+xlns3 lk ng lk3 0 sg13_lv_nmos w=0.35u l=87.5u
+xlns3b lk3 ng 0 0 sg13_lv_nmos w=0.35u l=87.5u
+xlnt lk ng 0 0 sg13_lv_nmos w=0.7u l=87.5u ng=2
+xlnf lk ng 0 0 sg13_lv_nmos w=0.35u l=29.2u
 xlpd lk lk vdd vdd sg13_lv_pmos w=10u l=2u
 
 * restart probe

@@ -2,11 +2,7 @@
 
 * tail 3 I_U
 * five 50 um segments of six 0.5 um fingers, the NG sink density at 6 I_P
-xtail1 tail NG tail_1 VSS sg13_lv_nmos w=3u l=50u ng=6
-xtail2 tail_1 NG tail_2 VSS sg13_lv_nmos w=3u l=50u ng=6
-xtail3 tail_2 NG tail_3 VSS sg13_lv_nmos w=3u l=50u ng=6
-xtail4 tail_3 NG tail_4 VSS sg13_lv_nmos w=3u l=50u ng=6
-xtail5 tail_4 NG VSS VSS sg13_lv_nmos w=3u l=50u ng=6
+xtail tail NG VSS VSS sg13_lv_nmos w=0.35u l=29.2u
 
 * input pair
 * the feedback side runs at VDS = VGS and the vbe side near the mirror level, so

@@ -1,8 +1,8 @@
 .subckt ennor_ctat VDD VSS PG PC VBE
 
 * i_q source
-xpq pq PG VDD VDD sg13_lv_pmos w=10u l=25u
-xpqc VBE PC pq VDD sg13_lv_pmos w=10u l=2u
+xpq pq PG VDD VDD sg13_lv_pmos w=4u l=10u
+xpqc VBE PC pq VDD sg13_lv_pmos w=2u l=1u
 
 * four repeated npn13G2 average their 10% area spread
 * self-heating is off, because at nanoamps it warms the device by microkelvin and

@@ -1,8 +1,8 @@
 .subckt ennor_ptat_p VDD VSS PG PC NG IN OUT
 
 * tail 2 I_P
-xpt pt PG VDD VDD sg13_lv_pmos w=10u l=25u
-xptc s PC pt VDD sg13_lv_pmos w=10u l=2u
+xpt pt PG VDD VDD sg13_lv_pmos w=4u l=10u
+xptc s PC pt VDD sg13_lv_pmos w=2u l=1u
 
 * pair in one n-well tied to s
 * the diode is ten input-sized fingers, a density ratio of 10 at equal currents
@@ -11,11 +11,8 @@ xin VSS IN s s sg13_lv_pmos w=1.25u l=12u
 xdi OUT OUT s s sg13_lv_pmos w=12.5u l=12u ng=10
 
 * diode sink I_P
-xnsa OUT NG ns_1 VSS sg13_lv_nmos w=0.5u l=50u
-xnsb ns_1 NG ns_2 VSS sg13_lv_nmos w=0.5u l=50u
-xnsc ns_2 NG ns_3 VSS sg13_lv_nmos w=0.5u l=50u
-xnsd ns_3 NG ns_4 VSS sg13_lv_nmos w=0.5u l=50u
-xnse ns_4 NG VSS VSS sg13_lv_nmos w=0.5u l=50u
+xnsa OUT NG ns_1 VSS sg13_lv_nmos w=0.35u l=87.5u
+xnsb ns_1 NG VSS VSS sg13_lv_nmos w=0.35u l=87.5u
 
 cw_pt pt VSS 1f
 cw_s s VSS 2f

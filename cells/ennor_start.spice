@@ -14,7 +14,7 @@ xkick VDD su cap_cmim w=2u l=2u
 * VSS. the pmos copies I_U from PG, about 2 nA at ff 70 C, and nothing while the loop is dead
 xda1 sb su da VSS sg13_lv_nmos w=0.3u l=10u
 xda2 da su VSS VSS sg13_lv_nmos w=0.3u l=10u
-xdb sb PG VDD VDD sg13_lv_pmos w=10u l=25u
+xdb sb PG VDD VDD sg13_lv_pmos w=4u l=10u
 
 * driver
 * g is pulled down by an NG sink, not by an nmos on sb, because an nmos gate held at
