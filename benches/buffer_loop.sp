@@ -1,26 +1,6 @@
 ENNOR follower loop gain with its divider and first-stage load
 
-.param s_vcc=0 s_pg=0 s_pc=0 s_ng=0 s_vbe=0 s_top=0 s_mid=0 s_o1=0
-.param s_bias_b=0 s_bias_b1=0 s_bias_vr=0 s_bias_x=0 s_bias_p3=0 s_bias_p4=0 s_bias_p5=0
-.param s_buf_tail=0 s_buf_mirror=0 s_buf_tail_1=0 s_buf_tail_2=0 s_buf_tail_3=0 s_buf_tail_4=0
-.param s_buf_inp_1=0 s_buf_inp_2=0 s_buf_inp_3=0 s_buf_inp_4=0 s_buf_inp_5=0 s_buf_inp_6=0
-.param s_buf_inp_7=0 s_buf_inn_1=0 s_buf_inn_2=0 s_buf_inn_3=0 s_buf_inn_4=0 s_buf_inn_5=0
-.param s_buf_inn_6=0 s_buf_inn_7=0
-.param s_div_upper_1=0 s_div_upper_2=0 s_div_upper_3=0 s_div_lower_1=0 s_div_lower_2=0 s_div_lower_3=0
-
-.nodeset v(vcc)={s_vcc} v(pg)={s_pg} v(pc)={s_pc} v(ng)={s_ng} v(vbe)={s_vbe}
-.nodeset v(top)={s_top} v(fb)={s_top} v(top_in)={s_top} v(mid)={s_mid} v(o1)={s_o1}
-.nodeset v(xbias.b)={s_bias_b} v(xbias.b1)={s_bias_b1} v(xbias.vr)={s_bias_vr} v(xbias.x)={s_bias_x}
-.nodeset v(xbias.p3)={s_bias_p3} v(xbias.p4)={s_bias_p4} v(xbias.p5)={s_bias_p5}
-.nodeset v(xbuf.tail)={s_buf_tail} v(xbuf.mirror)={s_buf_mirror} v(xbuf.tail_1)={s_buf_tail_1}
-.nodeset v(xbuf.tail_2)={s_buf_tail_2} v(xbuf.tail_3)={s_buf_tail_3} v(xbuf.tail_4)={s_buf_tail_4}
-.nodeset v(xbuf.inp_1)={s_buf_inp_1} v(xbuf.inp_2)={s_buf_inp_2} v(xbuf.inp_3)={s_buf_inp_3}
-.nodeset v(xbuf.inp_4)={s_buf_inp_4} v(xbuf.inp_5)={s_buf_inp_5} v(xbuf.inp_6)={s_buf_inp_6}
-.nodeset v(xbuf.inp_7)={s_buf_inp_7} v(xbuf.inn_1)={s_buf_inn_1} v(xbuf.inn_2)={s_buf_inn_2}
-.nodeset v(xbuf.inn_3)={s_buf_inn_3} v(xbuf.inn_4)={s_buf_inn_4} v(xbuf.inn_5)={s_buf_inn_5}
-.nodeset v(xbuf.inn_6)={s_buf_inn_6} v(xbuf.inn_7)={s_buf_inn_7}
-.nodeset v(xdiv.upper_1)={s_div_upper_1} v(xdiv.upper_2)={s_div_upper_2} v(xdiv.upper_3)={s_div_upper_3}
-.nodeset v(xdiv.lower_1)={s_div_lower_1} v(xdiv.lower_2)={s_div_lower_2} v(xdiv.lower_3)={s_div_lower_3}
+.include benches/buffer_loop_seeds.inc
 
 * the dc value holds the supply for the operating point, the ramp drives the seed run
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -48,12 +28,7 @@ cw_mid mid 0 5f
 cw_o1 o1 0 5f
 
 .control
-save vsup#branch vdiv#branch vtail#branch vcc vbe fb top vbreak#branch mid pg pc ng o1
-save xbias.b xbias.b1 xbias.vr xbias.x xbias.p3 xbias.p4 xbias.p5
-save xbuf.tail xbuf.mirror xbuf.tail_1 xbuf.tail_2 xbuf.tail_3 xbuf.tail_4
-save xbuf.inp_1 xbuf.inp_2 xbuf.inp_3 xbuf.inp_4 xbuf.inp_5 xbuf.inp_6 xbuf.inp_7
-save xbuf.inn_1 xbuf.inn_2 xbuf.inn_3 xbuf.inn_4 xbuf.inn_5 xbuf.inn_6 xbuf.inn_7
-save xdiv.upper_1 xdiv.upper_2 xdiv.upper_3 xdiv.lower_1 xdiv.lower_2 xdiv.lower_3
+save $seed_nets vsup#branch vdiv#branch vtail#branch vbreak#branch
 
 * seed the operating point from a settled ramp at this corner
 tran 1u 5m
@@ -62,21 +37,11 @@ let seed_vbe = v(vbe)[last]
 let seed_idd = -i(vsup)[last]
 echo "vbe idd" > buffer_loop_seed.dat
 echo "$&seed_vbe $&seed_idd" >> buffer_loop_seed.dat
-foreach node vcc pg pc ng vbe top mid o1
-  let seed = v($node)[last]
-  alterparam s_$node = $&seed
-end
-foreach node b b1 vr x p3 p4 p5
-  let seed = v(xbias.$node)[last]
-  alterparam s_bias_$node = $&seed
-end
-foreach node tail mirror tail_1 tail_2 tail_3 tail_4 inp_1 inp_2 inp_3 inp_4 inp_5 inp_6 inp_7 inn_1 inn_2 inn_3 inn_4 inn_5 inn_6 inn_7
-  let seed = v(xbuf.$node)[last]
-  alterparam s_buf_$node = $&seed
-end
-foreach node upper_1 upper_2 upper_3 lower_1 lower_2 lower_3
-  let seed = v(xdiv.$node)[last]
-  alterparam s_div_$node = $&seed
+let index = 0
+foreach net $seed_nets
+  let seed = v($net)[last]
+  alterparam s$&index = $&seed
+  let index = index + 1
 end
 reset
 

@@ -26,7 +26,10 @@ IBIAS_MAX = 30e-9
 
 # intervals and levels
 SETTLE_BAND = 0.01
-POWER_UP_TAIL = 1e-3
+SETTLED_TAIL = 1e-3
+DRIFT_LIMIT = 5e-4
+STEADY_LEVEL = 0.99
+RAMP_END_LEVEL = 0.999
 TAIL_FRACTION = 0.2
 DIP_ARMED = 0.99
 DIP_LEVEL = 0.9
@@ -202,24 +205,80 @@ def loop_margin(frequency, real, imaginary):
     return gain[0], 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
 
 
-def power_up(directory):
-    data = read_table(directory, "power_up.dat", ["time", "vref", "idd"])
+def final_state(name, data):
     time = data["time"]
-    check_order(time, "power_up.dat time", strict=False)
-    start = time[-1] - POWER_UP_TAIL
+    check_order(time, f"{name} time", strict=False)
+    start = time[-1] - SETTLED_TAIL
     vref = interval_mean(time, data["vref"], start, time[-1])
     idd = interval_mean(time, data["idd"], start, time[-1])
-    figures = [("vref_v", vref), ("idd_na", idd * 1e9)]
-
     problems = []
-    check_window(problems, "power_up.dat final vref", vref, VREF_MIN, VREF_MAX, "V")
-    check_window(problems, "power_up.dat final idd", idd, IDD_MIN, IDD_MAX, "nA")
+    check_window(problems, f"{name} final vref", vref, VREF_MIN, VREF_MAX, "V")
+    check_window(problems, f"{name} final idd", idd, IDD_MIN, IDD_MAX, "nA")
+    return vref, idd, problems
+
+
+def drift(time, values, start, stop):
+    # for a straight line, twice the step between the means of the two halves is its change
+    middle = (start + stop) / 2
+    return 2 * (interval_mean(time, values, middle, stop) - interval_mean(time, values, start, middle))
+
+
+def ramp_end(time, vdd, name):
+    final = vdd[-1]
+    if final <= 0:
+        raise MeasureError(f"{name}: vdd ends at {final:g} V")
+    level = RAMP_END_LEVEL * final
+    above = np.nonzero(vdd >= level)[0]
+    if above[0] == 0:
+        raise MeasureError(f"{name}: vdd starts at its final level, there is no ramp")
+    if np.min(vdd[above[0]:]) < STEADY_LEVEL * final:
+        raise MeasureError(f"{name}: vdd falls again after its ramp")
+    return crossing(time, vdd, above[0], level)
+
+
+def power_up(directory):
+    data = read_table(directory, "power_up.dat", ["time", "vref", "idd"])
+    vref, idd, problems = final_state("power_up.dat", data)
+    figures = [("vref_v", vref), ("idd_na", idd * 1e9)]
     if problems:
         return figures, problems
-    settle, reason = settle_time(time, data["vref"], vref)
+    figures.append(("vref_peak_v", data["vref"].max()))
+    settle, reason = settle_time(data["time"], data["vref"], vref)
     if reason:
         return figures, [f"gate: power_up.dat vref {reason}"]
     figures.append(("t_settle_ms", settle * 1e3))
+    return figures, []
+
+
+def dead_start(directory):
+    data = read_table(directory, "dead_start.dat", ["time", "vref", "idd", "vdd"])
+    vdd = data["vdd"]
+    if vdd.max() <= 0 or vdd.min() < STEADY_LEVEL * vdd.max():
+        raise MeasureError(f"dead_start.dat: vdd moves from {vdd.min():g} to {vdd.max():g} V, it must be steady")
+    vref, idd, problems = final_state("dead_start.dat", data)
+    figures = [("vref_v", vref), ("idd_na", idd * 1e9)]
+    if problems:
+        return figures, problems + ["gate: dead_start.dat the reference did not start from the dead state"]
+    settle, reason = settle_time(data["time"], data["vref"], vref)
+    if reason:
+        return figures, [f"gate: dead_start.dat vref {reason}"]
+    figures.append(("t_settle_ms", settle * 1e3))
+    return figures, []
+
+
+def startup_slow_ramp(directory):
+    data = read_table(directory, "startup_slow_ramp.dat", ["time", "vref", "idd", "vdd"])
+    vref, idd, problems = final_state("startup_slow_ramp.dat", data)
+    end = ramp_end(data["time"], data["vdd"], "startup_slow_ramp.dat")
+    figures = [("vref_v", vref), ("idd_na", idd * 1e9), ("t_ramp_ms", end * 1e3)]
+    if problems:
+        return figures, problems
+    settle, reason = settle_time(data["time"], data["vref"], vref)
+    if reason:
+        return figures, [f"gate: startup_slow_ramp.dat vref {reason}"]
+
+    # a reference already in its band when the ramp ends counts as settled at the ramp's end
+    figures.append(("t_settle_ms", max(settle - end, 0.0) * 1e3))
     return figures, []
 
 
@@ -227,8 +286,19 @@ def mismatch(directory):
     data = read_table(directory, "mismatch.dat", ["time", "vref", "idd"])
     time = data["time"]
     check_order(time, "mismatch.dat time", strict=False)
-    vref = tail_mean(time, data["vref"], TAIL_FRACTION)
-    idd = tail_mean(time, data["idd"], TAIL_FRACTION)
+    start = time[-1] - SETTLED_TAIL
+    vref = interval_mean(time, data["vref"], start, time[-1])
+    idd = interval_mean(time, data["idd"], start, time[-1])
+    inside = time >= start
+    problems = []
+    check_window(problems, "mismatch.dat vref over the reading window", data["vref"][inside], VREF_MIN, VREF_MAX, "V")
+    check_window(problems, "mismatch.dat idd over the reading window", data["idd"][inside], IDD_MIN, IDD_MAX, "nA")
+    change = drift(time, data["vref"], start, time[-1])
+    if abs(change) > DRIFT_LIMIT * abs(vref):
+        problems.append(f"gate: mismatch.dat vref moves {change * 1e3:.3g} mV over the reading window, "
+                        f"more than {DRIFT_LIMIT:.2%} of its level")
+    if problems:
+        return [], problems
     return [("vref_v", vref), ("idd_na", idd * 1e9)], []
 
 
@@ -425,8 +495,36 @@ def bias_start(directory):
     ], []
 
 
+GATE_LINES = ["ng", "pg", "pc", "vr"]
+
+
+def gate_share(directory):
+    columns = ["vref", "idd"] + [f"gate_{line}" for line in GATE_LINES] + [f"drain_{line}" for line in GATE_LINES]
+    data = read_table(directory, "gate_share.dat", columns, rows=1)
+    seed = read_table(directory, "gate_share_seed.dat", ["vref", "idd"], rows=1)
+
+    problems = []
+    check_reference(problems, "gate_share.dat", data)
+    check_reference(problems, "gate_share_seed.dat", seed)
+    if problems:
+        return [], problems
+
+    # each device reports its gate and drain current in its own sign, so the share takes magnitudes
+    figures = []
+    for line in GATE_LINES:
+        drain = data[f"drain_{line}"][0]
+        if drain == 0:
+            raise MeasureError(f"gate_share.dat: the current that sets {line} is zero")
+        figures.append((f"{line}_pct", 100 * abs(data[f"gate_{line}"][0]) / abs(drain)))
+    figures.append(("gate_share_pct", max(value for _, value in figures)))
+    return figures, []
+
+
 BENCHES = {
     "power_up": power_up,
+    "dead_start": dead_start,
+    "startup_slow_ramp": startup_slow_ramp,
+    "gate_share": gate_share,
     "mismatch": mismatch,
     "brown_out": brown_out,
     "tempco": tempco,

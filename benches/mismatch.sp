@@ -1,4 +1,4 @@
-ENNOR output level, one mismatch sample from a short ramp
+ENNOR output level, one mismatch sample read once the bias has settled
 
 .include cells/ennor.spice
 
@@ -12,7 +12,7 @@ xcmp 0 out 0 0 sg13_lv_nmos w=2u l=1u
 
 .control
 save out vsup#branch
-tran 2u 2m
+tran 2u 6m
 let vref = v(out)
 let idd = -i(vsup)
 set wr_singlescale

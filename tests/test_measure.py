@@ -81,9 +81,51 @@ def power_up_files(directory, vref=None, idd=None, time=None):
     write(directory / "power_up.dat", ("time", time), ("vref", vref), ("idd", 70e-9 if idd is None else idd))
 
 
-def mismatch_files(directory):
-    time = uneven_time(5e-3, 1000)
-    write(directory / "mismatch.dat", ("time", time), ("vref", 0.55), ("idd", 70e-9))
+def mismatch_files(directory, vref=0.55, idd=70e-9, time=None):
+    time = uneven_time(6e-3, 1200) if time is None else time
+    write(directory / "mismatch.dat", ("time", time), ("vref", vref), ("idd", idd))
+
+
+def dead_start_files(directory, vref=None, idd=70e-9, vdd=1.2, time=None):
+    time = uneven_time(10e-3, 4000) if time is None else time
+    vref = 0.55 * (1 - np.exp(-time / 0.2e-3)) if vref is None else vref
+    write(directory / "dead_start.dat", ("time", time), ("vref", vref), ("idd", idd), ("vdd", vdd))
+
+
+RAMP = 1e-3
+
+
+def ramp_supply(time, level=1.2, ramp=RAMP):
+    return level * np.minimum(time / ramp, 1)
+
+
+def slow_ramp_time():
+    # a sample exactly at the ramp's end, as ngspice places one on the pwl corner
+    return np.unique(np.concatenate((uneven_time(10e-3, 4000), [RAMP])))
+
+
+def slow_ramp_files(directory, vref=None, idd=70e-9, vdd=None, time=None):
+    time = slow_ramp_time() if time is None else time
+    vref = 0.55 * (1 - np.exp(-np.maximum(time - 0.5e-3, 0) / 0.4e-3)) if vref is None else vref
+    vdd = ramp_supply(time) if vdd is None else vdd
+    write(directory / "startup_slow_ramp.dat", ("time", time), ("vref", vref), ("idd", idd), ("vdd", vdd))
+
+
+GATE_LINES = ["ng", "pg", "pc", "vr"]
+GATES = {"ng": 440e-12, "pg": 57e-12, "pc": -0.1e-12, "vr": 460e-12}
+DRAINS = {"ng": 4.4e-9, "pg": 4.8e-9, "pc": 2.3e-9, "vr": 2.5e-9}
+
+
+def gate_share_files(directory, gates=None, drains=None, point=(0.55, 70e-9), seed=(0.55, 70e-9)):
+    gates = {**GATES, **(gates or {})}
+    drains = {**DRAINS, **(drains or {})}
+    values = {"vref": point[0], "idd": point[1]}
+    values |= {f"gate_{line}": gates[line] for line in GATE_LINES}
+    values |= {f"drain_{line}": drains[line] for line in GATE_LINES}
+    # the deck writes its row with echo, which gives no scale column
+    lines = [" ".join(values), " ".join(f"{value:.6g}" for value in values.values())]
+    (directory / "gate_share.dat").write_text("\n".join(lines) + "\n")
+    write_point(directory / "gate_share_seed.dat", vref=seed[0], idd=seed[1])
 
 
 BROWN_TAU = 0.3e-3
@@ -186,6 +228,9 @@ def bias_start_files(directory, ibias=None, iinj=None, time=None, irestart=3e-6)
 BUILDERS = {
     "power_up": power_up_files,
     "mismatch": mismatch_files,
+    "dead_start": dead_start_files,
+    "startup_slow_ramp": slow_ramp_files,
+    "gate_share": gate_share_files,
     "brown_out": brown_out_files,
     "tempco": tempco_files,
     "line": line_files,
@@ -199,6 +244,11 @@ BUILDERS = {
 FILES = {
     "power_up": {"power_up.dat": ["time", "vref", "idd"]},
     "mismatch": {"mismatch.dat": ["time", "vref", "idd"]},
+    "dead_start": {"dead_start.dat": ["time", "vref", "idd", "vdd"]},
+    "startup_slow_ramp": {"startup_slow_ramp.dat": ["time", "vref", "idd", "vdd"]},
+    "gate_share": {"gate_share.dat": ["vref", "idd"] + [f"{kind}_{line}" for kind in ("gate", "drain")
+                                                       for line in GATE_LINES],
+                   "gate_share_seed.dat": ["vref", "idd"]},
     "brown_out": {"brown_out.dat": ["time", "vref", "idd", "vdd"]},
     "tempco": {"tempco.dat": ["temp", "vref", "idd"], "tempco_seed.dat": ["vref", "idd"]},
     "line": {"line.dat": ["vdd", "vref", "idd"], "line_seed.dat": ["vref", "idd"]},
@@ -214,8 +264,11 @@ FILES = {
 }
 
 FIGURES = {
-    "power_up": ["vref_v", "idd_na", "t_settle_ms"],
+    "power_up": ["vref_v", "idd_na", "vref_peak_v", "t_settle_ms"],
     "mismatch": ["vref_v", "idd_na"],
+    "dead_start": ["vref_v", "idd_na", "t_settle_ms"],
+    "startup_slow_ramp": ["vref_v", "idd_na", "t_ramp_ms", "t_settle_ms"],
+    "gate_share": ["ng_pct", "pg_pct", "pc_pct", "vr_pct", "gate_share_pct"],
     "brown_out": ["t_restart_ms"],
     "tempco": ["tc_ppm", "hr_mirror_mv", "hr_pair_mv", "t_flat_c", "vref_flat_v"],
     "line": ["reg_pct_per_v"],
@@ -449,12 +502,12 @@ def test_power_up_means_are_time_weighted_over_last_ms(tmp_path):
 def test_power_up_not_settled_keeps_raw_figures(tmp_path):
     time = uneven_time(10e-3, 2000)
     power_up_files(tmp_path, vref=0.40 + 15 * time, time=time)
-    assert "band" in assert_gated("power_up", tmp_path, raw=["vref_v", "idd_na"])
+    assert "band" in assert_gated("power_up", tmp_path, raw=["vref_v", "idd_na", "vref_peak_v"])
 
 
 def test_power_up_that_never_left_band_is_gated(tmp_path):
     power_up_files(tmp_path, vref=np.full(4001, 0.55))
-    assert "never" in assert_gated("power_up", tmp_path, raw=["vref_v", "idd_na"])
+    assert "never" in assert_gated("power_up", tmp_path, raw=["vref_v", "idd_na", "vref_peak_v"])
 
 
 @pytest.mark.parametrize("vref, idd, inside", [
@@ -487,24 +540,235 @@ def test_power_up_time_running_back_fails(tmp_path):
 
 # mismatch
 
-def test_mismatch_means_over_last_fifth(tmp_path):
-    time = np.concatenate((np.linspace(0, 4e-3 - 1e-9, 300), np.linspace(4e-3, 4.5e-3 - 1e-9, 500),
-                           np.linspace(4.5e-3, 5e-3, 4)))
-    vref = np.where(time < 4e-3, 0.50, np.where(time < 4.5e-3, 0.54, 0.58))
-    idd = np.where(time < 4e-3, 20e-9, np.where(time < 4.5e-3, 50e-9, 90e-9))
-    write(tmp_path / "mismatch.dat", ("time", time), ("vref", vref), ("idd", idd))
+def test_mismatch_means_over_last_ms(tmp_path):
+    time = np.concatenate((np.linspace(0, 5e-3 - 1e-9, 300), np.linspace(5e-3, 5.5e-3 - 1e-9, 500),
+                           np.linspace(5.5e-3, 6e-3, 4)))
+    vref = np.where(time < 5e-3, 0.50, 0.56)
+    idd = np.where(time < 5e-3, 200e-9, np.where(time < 5.5e-3, 50e-9, 90e-9))
+    mismatch_files(tmp_path, vref=vref, idd=idd, time=time)
     code, figures, output = run("mismatch", tmp_path)
     assert code == 0, output
-    assert figures["vref_v"] == pytest.approx(0.56, rel=1e-5)
+    assert figures["vref_v"] == pytest.approx(0.56, rel=1e-6)
     assert figures["idd_na"] == pytest.approx(70, rel=1e-4)
 
 
-@pytest.mark.parametrize("vref, idd", [(0.2, 5e-9), (0.9, 1e-6)])
-def test_mismatch_prints_outside_window(vref, idd, tmp_path):
-    write(tmp_path / "mismatch.dat", ("time", uneven_time(5e-3, 100)), ("vref", vref), ("idd", idd))
+def test_drift_of_straight_line():
+    time = uneven_time(6e-3, 700)
+    values = 0.55 + 0.3 * time
+    assert measure.drift(time, values, 5e-3, 6e-3) == pytest.approx(0.3e-3, rel=1e-9)
+    assert measure.drift(time, -values, 5e-3, 6e-3) == pytest.approx(-0.3e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("fraction, inside", [(4.5e-4, True), (5.5e-4, False)])
+def test_mismatch_drift_gate(sign, fraction, inside, tmp_path):
+    time = uneven_time(6e-3, 1200)
+    mismatch_files(tmp_path, vref=0.55 * (1 + sign * fraction * (time - 5.5e-3) / 1e-3), time=time)
     code, figures, output = run("mismatch", tmp_path)
-    assert code == 0 and "gate" not in output
-    assert figures == pytest.approx({"vref_v": vref, "idd_na": idd * 1e9})
+    assert code == 0, output
+    if inside:
+        assert figures["vref_v"] == pytest.approx(0.55, rel=1e-6)
+    else:
+        assert figures == {} and "moves" in output
+
+
+@pytest.mark.parametrize("column, value, at, inside", [
+    ("idd", 19e-9, 5.5e-3, False), ("idd", 410e-9, 5.9e-3, False), ("vref", 0.39, 5.5e-3, False),
+    ("vref", 0.71, 5.5e-3, False), ("idd", 19e-9, 4.5e-3, True), ("idd", 21e-9, 5.5e-3, True),
+])
+def test_mismatch_window_over_reading(column, value, at, inside, tmp_path):
+    time = uneven_time(6e-3, 1200)
+    curves = {"vref": np.full_like(time, 0.55), "idd": np.full_like(time, 70e-9)}
+    curves[column][np.argmin(np.abs(time - at))] = value
+    mismatch_files(tmp_path, time=time, **curves)
+    if inside:
+        code, figures, output = run("mismatch", tmp_path)
+        assert code == 0 and sorted(figures) == ["idd_na", "vref_v"], output
+    else:
+        assert_gated("mismatch", tmp_path)
+
+
+def test_mismatch_shorter_than_reading_window_fails(tmp_path):
+    mismatch_files(tmp_path, time=uneven_time(0.9e-3, 200))
+    assert_error("mismatch", tmp_path)
+
+
+# vref_peak
+
+def pulse_time(*centres):
+    return np.unique(np.concatenate((uneven_time(10e-3, 8000), centres)))
+
+
+def pulse(time, centre, size, width=0.1e-3):
+    return 0.55 * size * np.maximum(0, 1 - np.abs(time - centre) / width)
+
+
+@pytest.mark.parametrize("first, second", [(0.06, 0.03), (0.03, 0.06), (0.03, -0.08), (-0.08, 0.03), (0.03, -2.1)])
+def test_power_up_peak_takes_highest(first, second, tmp_path):
+    time = pulse_time(2e-3, 4e-3)
+    vref = 0.55 * (1 - np.exp(-time / 0.05e-3)) + pulse(time, 2e-3, first) + pulse(time, 4e-3, second)
+    power_up_files(tmp_path, vref=vref, time=time)
+    code, figures, output = run("power_up", tmp_path)
+    assert code == 0, output
+    assert figures["vref_peak_v"] == pytest.approx(0.55 * (1 + max(first, second)), rel=1e-9)
+
+
+def test_power_up_peak_gated_with_final_level(tmp_path):
+    time = uneven_time(10e-3, 2000)
+    power_up_files(tmp_path, vref=0.75 * (1 - np.exp(-time / 0.2e-3)), time=time)
+    assert_gated("power_up", tmp_path, raw=["vref_v", "idd_na"])
+
+
+# dead_start
+
+def test_dead_start_delayed_settling(tmp_path):
+    time = uneven_time(10e-3, 4000)
+    dead_start_files(tmp_path, vref=0.55 * (1 - np.exp(-np.maximum(time - 0.3e-3, 0) / 0.2e-3)), time=time)
+    code, figures, output = run("dead_start", tmp_path)
+    assert code == 0, output
+    assert figures["vref_v"] == pytest.approx(0.55, rel=1e-6)
+    assert figures["idd_na"] == pytest.approx(70, rel=1e-6)
+    assert figures["t_settle_ms"] == pytest.approx(0.3 + 0.2 * math.log(100), rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [0.3, -0.3])
+def test_dead_start_settling_from_either_side(step, tmp_path):
+    time = uneven_time(10e-3, 4000)
+    dead_start_files(tmp_path, vref=0.55 - step * np.exp(-time / 0.2e-3), time=time)
+    figures = run("dead_start", tmp_path)[1]
+    assert figures["t_settle_ms"] == pytest.approx(0.2 * math.log(100 * 0.3 / 0.55), rel=1e-3)
+
+
+def test_dead_start_that_never_starts_is_gated(tmp_path):
+    dead_start_files(tmp_path, vref=0.02, idd=1e-12)
+    output = assert_gated("dead_start", tmp_path, raw=["vref_v", "idd_na"])
+    assert "did not start" in output
+
+
+@pytest.mark.parametrize("vdd", [
+    lambda time: 1.2 * np.minimum(time / 10e-6, 1),
+    lambda time: np.where((time > 3e-3) & (time < 3.1e-3), 1.1, 1.2),
+    lambda time: np.zeros_like(time),
+])
+def test_dead_start_unsteady_supply_fails(vdd, tmp_path):
+    time = uneven_time(10e-3, 4000)
+    dead_start_files(tmp_path, vdd=vdd(time), time=time)
+    assert_error("dead_start", tmp_path, "steady")
+
+
+def test_dead_start_small_supply_ripple_measures(tmp_path):
+    time = uneven_time(10e-3, 4000)
+    dead_start_files(tmp_path, vdd=1.2 - 0.011 * (np.arange(time.size) % 2), time=time)
+    assert "t_settle_ms" in run("dead_start", tmp_path)[1]
+
+
+@pytest.mark.parametrize("change", [{"idd": 19e-9}, {"idd": 410e-9}, {"vref": np.full(4001, 0.71)}])
+def test_dead_start_window(change, tmp_path):
+    dead_start_files(tmp_path, **change)
+    assert_gated("dead_start", tmp_path, raw=["vref_v", "idd_na"])
+
+
+# startup_slow_ramp
+
+def test_slow_ramp_counts_from_ramp_end(tmp_path):
+    slow_ramp_files(tmp_path)
+    code, figures, output = run("startup_slow_ramp", tmp_path)
+    assert code == 0, output
+    assert figures["t_ramp_ms"] == pytest.approx(0.999, rel=1e-6)
+    assert figures["t_settle_ms"] == pytest.approx(0.5 + 0.4 * math.log(100) - 0.999, rel=1e-3)
+
+
+def test_slow_ramp_end_read_from_supply(tmp_path):
+    time = np.unique(np.concatenate((uneven_time(10e-3, 4000), [2e-3])))
+    slow_ramp_files(tmp_path, vdd=ramp_supply(time, ramp=2e-3), time=time)
+    figures = run("startup_slow_ramp", tmp_path)[1]
+    assert figures["t_ramp_ms"] == pytest.approx(1.998, rel=1e-6)
+    assert figures["t_settle_ms"] == pytest.approx(0.5 + 0.4 * math.log(100) - 1.998, rel=1e-3)
+
+
+def test_slow_ramp_settled_before_ramp_end_is_zero(tmp_path):
+    time = slow_ramp_time()
+    slow_ramp_files(tmp_path, vref=0.55 * (1 - np.exp(-time / 0.05e-3)), time=time)
+    code, figures, output = run("startup_slow_ramp", tmp_path)
+    assert code == 0, output
+    assert figures["t_settle_ms"] == 0
+
+
+@pytest.mark.parametrize("size", [0.05, -0.05])
+def test_slow_ramp_takes_excursion_after_ramp(size, tmp_path):
+    time = np.unique(np.concatenate((slow_ramp_time(), [3e-3])))
+    vref = 0.55 * (1 - np.exp(-time / 0.05e-3)) + pulse(time, 3e-3, size)
+    slow_ramp_files(tmp_path, vref=vref, time=time)
+    expected = 3e-3 + 0.1e-3 * (1 - 0.01 / 0.05) - 0.999e-3
+    assert run("startup_slow_ramp", tmp_path)[1]["t_settle_ms"] == pytest.approx(expected * 1e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("vdd, message", [
+    (lambda time: np.full_like(time, 1.2), "no ramp"),
+    (lambda time: np.where((time > 5e-3) & (time < 5.1e-3), 1.0, ramp_supply(time)), "falls again"),
+    (lambda time: np.zeros_like(time), "ends at 0"),
+])
+def test_slow_ramp_unusable_supply_fails(vdd, message, tmp_path):
+    time = slow_ramp_time()
+    slow_ramp_files(tmp_path, vdd=vdd(time), time=time)
+    assert_error("startup_slow_ramp", tmp_path, message)
+
+
+def test_slow_ramp_not_settled(tmp_path):
+    time = slow_ramp_time()
+    slow_ramp_files(tmp_path, vref=0.40 + 15 * time, time=time)
+    assert "band" in assert_gated("startup_slow_ramp", tmp_path, raw=["vref_v", "idd_na", "t_ramp_ms"])
+
+
+@pytest.mark.parametrize("change", [{"idd": 19e-9}, {"idd": 410e-9}])
+def test_slow_ramp_window(change, tmp_path):
+    slow_ramp_files(tmp_path, **change)
+    assert_gated("startup_slow_ramp", tmp_path, raw=["vref_v", "idd_na", "t_ramp_ms"])
+
+
+# gate_share
+
+def test_gate_share_per_line(tmp_path):
+    gate_share_files(tmp_path)
+    code, figures, output = run("gate_share", tmp_path)
+    assert code == 0, output
+    assert figures == pytest.approx({
+        "ng_pct": 10.0, "pg_pct": 100 * 57 / 4800, "pc_pct": 100 * 0.1 / 2300, "vr_pct": 18.4,
+        "gate_share_pct": 18.4}, rel=1e-5)
+
+
+@pytest.mark.parametrize("worst", GATE_LINES)
+def test_gate_share_takes_largest(worst, tmp_path):
+    gate_share_files(tmp_path, gates={line: 0.01 * DRAINS[line] for line in GATE_LINES} | {worst: 0.25 * DRAINS[worst]})
+    figures = run("gate_share", tmp_path)[1]
+    assert figures["gate_share_pct"] == pytest.approx(25, rel=1e-5)
+    assert figures[f"{worst}_pct"] == pytest.approx(25, rel=1e-5)
+
+
+@pytest.mark.parametrize("gate, drain", [(-57e-12, 4.8e-9), (57e-12, -4.8e-9), (-57e-12, -4.8e-9)])
+def test_gate_share_takes_magnitudes(gate, drain, tmp_path):
+    gate_share_files(tmp_path, gates={"pg": gate}, drains={"pg": drain})
+    assert run("gate_share", tmp_path)[1]["pg_pct"] == pytest.approx(100 * 57 / 4800, rel=1e-5)
+
+
+def test_gate_share_zero_drain_fails(tmp_path):
+    gate_share_files(tmp_path, drains={"vr": 0.0})
+    assert_error("gate_share", tmp_path, "sets vr is zero")
+
+
+def test_gate_share_two_rows_fails(tmp_path):
+    gate_share_files(tmp_path)
+    path = tmp_path / "gate_share.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines + lines[-1:]) + "\n")
+    assert_error("gate_share", tmp_path)
+
+
+@pytest.mark.parametrize("values", [(0.39, 70e-9), (0.71, 70e-9), (0.55, 19e-9), (0.55, 410e-9)])
+@pytest.mark.parametrize("where", ["point", "seed"])
+def test_gate_share_window(values, where, tmp_path):
+    gate_share_files(tmp_path, **{where: values})
+    assert_gated("gate_share", tmp_path)
 
 
 # brown_out and restart

@@ -1,0 +1,23 @@
+ENNOR power-up from a 1 ms supply ramp
+
+.include cells/ennor.spice
+
+vsup sup 0 pwl(0 0 1m {vdd})
+rsup sup vcc 1k
+xdut vcc 0 out ennor
+
+* load: 2 pF and one comparator input gate
+cload out 0 2p
+xcmp 0 out 0 0 sg13_lv_nmos w=2u l=1u
+
+.control
+save out vcc vsup#branch
+tran 2u 10m
+let vref = v(out)
+let idd = -i(vsup)
+let vdd = v(vcc)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_slow_ramp.dat vref idd vdd
+.endc
+.end

@@ -7,7 +7,7 @@
 | `cells/` | one hand-written SPICE subcircuit a file; `ennor.spice` is the top level |
 | `benches/` | plain ngspice decks, one a bench, and `measure.py`, which turns their data into figures |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
-| `tests/` | tests of the project's own measurements; `cases/` holds their inputs, `faults/` the planted faults |
+| `tests/` | tests of the project's own measurements and of the seed generator; `cases/` holds their inputs, `faults/` the planted faults |
 | `doc/` | the design review table and the record of design failures |
 
 ## Working on a bench
@@ -21,9 +21,43 @@ Each run leaves its deck, log and data files under `build/signoff/`. The whole s
 
 ## Benches
 
-A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it from `{vdd}` through 1 kohm with a 10 us ramp, and loads VREF with 2 pF and one comparator input gate. DC, AC and noise decks first run the ramp, copy the settled node voltages into the `.nodeset` parameters with `alterparam` and `reset`, and only then solve their operating point, because the zero-current state of the bias is also a valid DC solution.
+A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it from `{vdd}` through 1 kohm, and loads VREF with 2 pF and one comparator input gate. Unless the table says otherwise, the supply ramps from zero in 10 us.
 
-Decks write their vectors with `wrdata` (names in the first row). `benches/measure.py BENCH` reads them from the run folder and prints the figures. It prints no gated figure unless VREF lies between 0.40 and 0.70 V and the supply current between 20 and 400 nA at the end of the seeding ramp and at every point of the analysis. A missing file or column, or a line that is not numbers, is an error.
+| Bench | What it runs | Figures |
+|---|---|---|
+| power_up | 10 ms transient from the ramp | `vref_v` and `idd_na`, means over the last 1 ms; `vref_peak_v`, the highest VREF of the run; `t_settle_ms`, the time after which VREF stays within 1% of `vref_v` |
+| dead_start | 10 ms transient from the dead state with the supply steady | `vref_v`, `idd_na` and `t_settle_ms` as in power_up |
+| startup_slow_ramp | 10 ms transient from a 1 ms ramp | `vref_v` and `idd_na` as in power_up; `t_ramp_ms`, the end of the ramp; `t_settle_ms`, counted from the end of the ramp |
+| brown_out | supply dip to 0.5 V for 100 us at 3 ms | `t_restart_ms`, from the supply's return to VREF within 1% of its level before the dip |
+| restart | NG shorted to VSS from 2 to 2.1 ms, supply steady | `t_restart_ms`, from the release |
+| mismatch | one mismatch sample, 6 ms transient | `vref_v` and `idd_na`, means over the last 1 ms |
+| tempco | seeded DC sweep over 0 to 70 C | `tc_ppm` (box method), headroom of each stage, flat point |
+| line | seeded DC sweep of the supply over 1.08 to 1.32 V | `reg_pct_per_v` |
+| psrr | seeded AC analysis from the supply | `psrr_db` at 100 Hz |
+| noise | seeded `.noise` at VREF | `vn_uvrms` from 0.1 to 10 Hz |
+| gate_share | seeded operating point | `ng_pct`, `pg_pct`, `pc_pct`, `vr_pct` and their largest, `gate_share_pct` |
+| buffer_loop | follower loop broken at its inverting input, seeded AC | `pm_deg`, `gain_db`, offset and divider current |
+| bias_start | current reference and start-up alone, 15 ms transient | `t_settle_ms` of the unit current, injected current, restart probe current |
+
+The dead state of dead_start is set by `.ic`: PG and PC at VDD, NG and the start-up node `xdut.xstart.su` at VSS. The transient starts from the operating point that holds these nodes, without `uic`, so the supply is at its full value from time zero and the start-up sees no supply edge.
+
+The ramp of startup_slow_ramp ends where VDD first reaches 99.9% of its final value. When VREF has already entered its 1% band for good by then, `t_settle_ms` is 0, never negative.
+
+gate_share sums the PSP operating-point gate current `ige` of every MOS device whose gate is on NG, PG, PC or the triode gate `xdut.xbias.vr`, and divides each sum by the drain current `ide` of the device that sets the line. The figures are magnitudes in percent, because every device reports its currents in its own sign. The setting devices are named at the head of the deck's control block (`feed_ng`, `feed_pg`, `feed_pc`, `feed_vr`) and must follow a rework of the bias.
+
+### Operating-point seeds
+
+DC, AC and noise decks and gate_share first run the ramp, copy the settled node voltages into the `.nodeset` parameters with `alterparam` and `reset`, and only then solve their operating point, because the zero-current state of the bias is also a valid DC solution. The parameters, the `.nodeset` lines and the list of nets (`seed_nets`) are in `benches/seeds.inc`, which the decks include after the cells, and each deck copies the seeds in one `foreach` over `seed_nets`. The list sits in a control block of its own in the include, which ngspice runs ahead of the deck's. buffer_loop places the blocks at its own top level and reads `benches/buffer_loop_seeds.inc` in the same way.
+
+Both includes are generated by `benches/seeds.py` from `cells/` (and from the instances of `benches/buffer_loop.sp`), together with the lists of devices on each gate line (`gates_ng`, `gates_pg`, `gates_pc`, `gates_vr`). After any change of the cells, run `python3 benches/seeds.py` and commit its output. A test fails while the committed includes differ from what the generator writes.
+
+### Gates
+
+Decks write their vectors with `wrdata` (names in the first row) or `echo`. `benches/measure.py BENCH` reads them from the run folder and prints the figures. It prints no gated figure unless VREF lies between 0.40 and 0.70 V and the supply current between 20 and 400 nA at the end of the seeding ramp and at every point of the analysis, or, for a transient, over its last 1 ms. A missing file or column, or a line that is not numbers, is an error.
+
+The mismatch bench prints no figure unless VREF and the supply current stay inside these windows at every sample of its last 1 ms, and VREF changes over that window by at most 0.05% of its level. The change is twice the step between the means of the two halves of the window. At tt the bias relaxes with a time constant of about 0.7 ms, and the 6 ms run leaves a change near 0.01%, so a sample that has not settled gives no figure instead of a low mean.
+
+dead_start and startup_slow_ramp are errors when their supply is not what the bench intends: dead_start when VDD moves by more than 1%, startup_slow_ramp when VDD has no ramp or falls below 99% of its final value after the ramp.
 
 ## Measurements
 
