@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test check clean
+.PHONY: all typical test layout check clean
 
 all: typical
 
@@ -13,7 +13,10 @@ typical:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+layout:
+	$(PYTHON) layout/ennor.py
+
+check: test layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

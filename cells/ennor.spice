@@ -17,17 +17,4 @@ xs3 VDD VSS PG PC NG O2 O3 ennor_ptat_p
 * the output stage runs at 4 I_P, because it alone charges the load at start-up
 xs4 VDD VSS PG PC NG O3 VREF ennor_ptat_n k=2
 
-* estimated wire loads
-* the bias lines run the length of the block, about 150 um of metal each
-cw_pg PG VSS 20f
-cw_pc PC VSS 20f
-cw_ng NG VSS 20f
-cw_vbe VBE VSS 5f
-cw_top TOP VSS 5f
-cw_mid MID VSS 5f
-cw_o1 O1 VSS 5f
-cw_o2 O2 VSS 5f
-cw_o3 O3 VSS 5f
-cw_vref VREF VSS 10f
-
 .ends ennor

@@ -69,11 +69,4 @@ xnbc nb_2 NG nb_3 VSS sg13_lv_nmos w=0.5u l=50u
 xnbd nb_3 NG nb_4 VSS sg13_lv_nmos w=0.5u l=50u
 xnbe nb_4 NG VSS VSS sg13_lv_nmos w=0.5u l=50u
 
-cw_x x VSS 1f
-cw_vr vr VSS 2f
-cw_b b VSS 1f
-cw_b1 b1 VSS 1f
-cw_s1 s1 VSS 1f
-cw_s2 s2 VSS 1f
-
 .ends ennor_bias

@@ -21,8 +21,4 @@ xdi OUT OUT s VSS sg13_lv_nmos w=0.5u l=60u
 xpf pf PG VDD VDD sg13_lv_pmos w={5u*k} l=25u
 xpfc OUT PC pf VDD sg13_lv_pmos w={5u*k} l=2u
 
-cw_s s VSS 2f
-cw_ic ic VSS 1f
-cw_pf pf VSS 1f
-
 .ends ennor_ptat_n

@@ -17,7 +17,4 @@ xnsc ns_2 NG ns_3 VSS sg13_lv_nmos w=0.5u l=50u
 xnsd ns_3 NG ns_4 VSS sg13_lv_nmos w=0.5u l=50u
 xnse ns_4 NG VSS VSS sg13_lv_nmos w=0.5u l=50u
 
-cw_pt pt VSS 1f
-cw_s s VSS 2f
-
 .ends ennor_ptat_p

@@ -34,8 +34,4 @@ xinj inj g NG VSS sg13_lv_nmos w=0.15u l=2u
 * is only about 2 nA. 9 um2 of gate, because every um2 on NG leaks there
 xpd su NG VSS VSS sg13_lv_nmos w=0.15u l=60u
 
-cw_su su VSS 1f
-cw_sb sb VSS 1f
-cw_g g VSS 2f
-
 .ends ennor_start

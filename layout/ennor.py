@@ -1,0 +1,430 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+KIT = Path(os.environ['PDK_ROOT']) / 'ihp-sg13g2'
+sys.path += [str(KIT / 'libs.tech/klayout/python'), str(KIT / 'libs.tech/klayout/python/pycell4klayout-api/source/python')]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / 'build/gds/ennor.gds'
+
+# arrangement
+# every block is one or more stacks of single-finger units, listed from the bottom up.
+# "name" places every finger of a device, "name/2" half of them, "dummy" a tied-off
+# copy of the next finger, and "|" starts a new group (its own well or tie)
+STACKS = {
+    'ennor_bias': [
+        'xp3 xp4 xp3c xp4c xp5 xp5c xq1f xq1c xq2f xq2c xpb | xmb',
+        'xm1a xm1b xm1c xm1d xm1e xm2a xm2b xm2c xm2d xm2e',
+        'xq1ta xq1tb xq1tc xq1td xq1te xq2ta xq2tb xq2tc xq2td xq2te xnba xnbb xnbc xnbd xnbe',
+        'xq1i xq1d xq2i xq2d',
+        'xq1s xq2s',
+        'xmra xmrb',
+    ],
+    'ennor_start': [
+        'xdb xdd1 xdd2 xpu | xda1 xda2 xdc xpd xipg xipc xinj | xkick',
+    ],
+    'ennor_ctat': [
+        'xpq xpqc | xq1 xq2 xq3 xq4',
+    ],
+    'ennor_buffer': [
+        'xtail1 xtail2 xtail3 xtail4 xtail5 | xmd xmo',
+        'dummy xinp1 xinn1 xinp2 xinn2 xinp3 xinn3 xinp4 xinn4 xinp5 xinn5 xinp6 xinn6 xinp7 xinn7 xinp8 xinn8 dummy | xcc',
+    ],
+    # halves in common centroid, the upper one split over two wells
+    'ennor_divider': [
+        'xupper1 xupper2 | xlower1 xlower2 xlower3 xlower4 | xupper3 xupper4',
+    ],
+    'ennor_ptat_p': [
+        'xpt xptc | xnsa xnsb xnsc xnsd xnse',
+        'dummy xdi/2 xin xdi/2 dummy',
+    ],
+    'ennor_ptat_n': [
+        'xnta xntb xntc xntd xnte',
+        'dummy xin/2 xdi xin/2 dummy | xic',
+        'xpf xpfc',
+    ],
+}
+TIERS = [
+    ['xbias'],
+    ['xstart', 'xctat', 'xbuf', 'xdiv'],
+    ['xs1', 'xs2', 'xs3', 'xs4'],
+]
+
+# MID sits between TOP and VSS in every channel and bus, so its wiring couples about
+# equally to both and the divider ratio holds for fast supply and start-up transients
+LAST_NETS = ['TOP', 'MID', 'VSS']
+
+# layers and rules (um)
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = [None, (8, 0), (10, 0), (30, 0), (50, 0)]
+VIA = [None, (19, 0), (29, 0), (49, 0)]
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+TRUNK_PITCH = 0.5
+TRUNK_WIDTH = 0.24
+BUS_PITCH = 0.6
+BUS_WIDTH = 0.3
+CHANNEL_GAP = 1.0
+UNIT_GAP = 0.35
+GROUP_GAP = 2.5
+TIE_EVERY = 12.0
+TIER_GAP = 3.0
+
+SCALE = {'f': 'e-15', 'p': 'e-12', 'n': 'e-9', 'u': 'e-6', 'm': 'e-3', 'k': 'e3'}
+
+
+def value(text, params):
+    text = re.sub(r'(?<![\w.])(\d+(?:\.\d*)?)([fpnumk])(?![a-z])', lambda m: m[1] + SCALE[m[2]], text.strip('{}'))
+    return eval(text, {}, dict(params))
+
+
+def read_cells():
+    cells = {}
+    for path in sorted((ROOT / 'cells').glob('*.spice')):
+        text = re.sub(r'\n\+', ' ', path.read_text())
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0].startswith('*'):
+                continue
+            if words[0].lower() == '.subckt':
+                cell = cells[words[1]] = {'ports': [w for w in words[2:] if '=' not in w],
+                                          'params': dict(w.split('=') for w in words[2:] if '=' in w), 'devices': {}}
+            elif words[0][0].lower() == 'x':
+                nodes = [w for w in words[1:] if '=' not in w]
+                cell['devices'][words[0]] = {'model': nodes[-1], 'nodes': nodes[:-1],
+                                             'values': dict(w.split('=', 1) for w in words[1:] if '=' in w)}
+    return cells
+
+
+def flatten(cells):
+    """Devices of every block instance of the top level, with their nets named as in the top cell."""
+    blocks = {}
+    for instance, entry in cells['ennor']['devices'].items():
+        cell = cells[entry['model']]
+        params = {key: value(text, {}) for key, text in cell['params'].items()}
+        params.update({key: value(text, {}) for key, text in entry['values'].items()})
+        nets = dict(zip(cell['ports'], entry['nodes']))
+        devices = {}
+        for name, device in cell['devices'].items():
+            values = {key: value(text, params) for key, text in device['values'].items()}
+            devices[name] = dict(device, values=values, nets=[nets.get(node, f'{instance}.{node}') for node in device['nodes']])
+        blocks[instance] = (entry['model'], devices)
+    return blocks
+
+
+class Layout:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.technology_name = 'sg13g2'
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell('ennor')
+        self.cache = {}
+        self.kit_cells = pya.Layout()
+        self.kit_cells.read(str(KIT / 'libs.ref/sg13g2_pr/gds/sg13g2_pr.gds'))
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layout.layer(*layer)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def label(self, level, text, x, y):
+        self.top.shapes(self.layout.layer(*LABEL[level])).insert(pya.DText(text, pya.DTrans(x, y)))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            self.cache[key] = self.layout.create_cell(name, 'SG13_dev', params)
+        return self.cache[key]
+
+    def kit_cell(self, name):
+        if name not in self.cache:
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(self.kit_cells.cell(name))
+            self.cache[name] = cell
+        return self.cache[name]
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+    def shapes(self, cell, layer):
+        region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*layer))).merged()
+        return sorted((polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()), key=lambda b: (b.left, b.bottom))
+
+    def via(self, level, x, y):
+        """A via from metal level to the one above, with pads on both."""
+        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in (level, level + 1):
+            self.box(METAL[metal], x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def microns(number):
+    return f'{number * 1e6:.4g}u'
+
+
+class Unit:
+    """One finger, tie, bipolar or capacitor of a stack. Terminals are (side, net, y, x_reach)."""
+
+    def __init__(self, kind, bulk, width, low, high, draw):
+        self.kind, self.bulk, self.width, self.low, self.high, self.draw = kind, bulk, width, low, high, draw
+        self.terminals = []
+
+
+def mos_unit(layout, model, finger, length, nets, bulk):
+    kind = 'pmos' if 'pmos' in model else 'nmos'
+    cell = layout.pcell(kind, w=microns(finger), l=microns(length), ng='1')
+    strips = layout.shapes(cell, METAL[1])
+    poly = layout.shapes(cell, GATPOLY)[0]
+    top = max(b.top for b in layout.shapes(cell, ACTIV) + strips)
+    implant = layout.shapes(cell, PSD)
+    low = min([poly.bottom] + [b.bottom for b in implant])
+    high = top + 0.66 if kind == 'pmos' else top + 0.48
+    drain, gate, source = nets[:3]
+    unit = Unit(kind, bulk, max(b.right for b in layout.shapes(cell, ACTIV)), low, high, None)
+    pad = poly.left
+
+    def draw(x, y):
+        layout.place(cell, x, y)
+        layout.box(GATPOLY, x + pad, y + top - 0.2, x + pad + 0.3, y + top + 0.48)
+        layout.box(CONT, x + pad + 0.07, y + top + 0.25, x + pad + 0.23, y + top + 0.41)
+        if kind == 'pmos':
+            layout.box(PSD, x + pad - 0.2, y + top, x + pad + 0.5, y + top + 0.66)
+
+    unit.draw = draw
+    unit.terminals = [('left', gate, top + 0.2, pad + 0.28, 0.26),
+                      ('left', source, strips[0].bottom, strips[0].right, 0.26),
+                      ('right', drain, strips[-1].bottom, strips[-1].left, 0.26)]
+    unit.swappable = True
+    unit.finger, unit.length = finger, length
+    return unit
+
+
+def tie_unit(layout, kind, net, width):
+    length = max(width - 0.6, 1.0)
+    if kind == 'nmos':
+        cell = layout.pcell('ptap1', w=microns(length * 1e-6), l='0.5u')
+        unit = Unit(kind, net, width, -0.03, 0.53, lambda x, y: layout.place(cell, x + 0.3, y))
+        unit.terminals = [('left', net, 0.12, 0.8, 0.26)]
+        return unit
+
+    def draw(x, y):
+        layout.box(ACTIV, x + 0.3, y, x + 0.3 + length, y + 0.4)
+        count = int((length - 0.3) / 0.6) + 1
+        for i in range(count):
+            layout.box(CONT, x + 0.45 + 0.6 * i, y + 0.12, x + 0.61 + 0.6 * i, y + 0.28)
+        layout.box(METAL[1], x + 0.4, y + 0.07, x + 0.66 + 0.6 * (count - 1), y + 0.33)
+
+    unit = Unit(kind, net, width, -0.3, 0.7, draw)
+    unit.terminals = [('left', net, 0.07, 0.6, 0.26)]
+    return unit
+
+
+def npn_unit(layout, nets):
+    collector, base, emitter = nets[:3]
+    cell = layout.kit_cell('npn13G2')
+
+    def draw(x, y):
+        layout.place(cell, x + 3.35, y + 3.33)
+
+    unit = Unit('npn', 'VSS', 6.7, 0.0, 7.11, draw)
+    # base and collector bars leave to the left, the emitter's metal1 to the right
+    unit.terminals = [('left', collector, 3.33 + 1.01, 3.35 - 0.9, 0.24),
+                      ('left', base, 3.33 - 1.26, 3.35 - 0.95, 0.24),
+                      ('right', emitter, 3.33 - 0.13, 3.35 + 0.3, 0.26)]
+    return unit
+
+
+def mim_unit(layout, side, nets):
+    plate, bottom = nets[:2]
+    cell = layout.pcell('cmim', w=microns(side), l=microns(side))
+    top_stack = layout.pcell('via_stack', b_layer='Metal1', t_layer='TopMetal1', vn_columns=2, vn_rows=2)
+    bottom_stack = layout.pcell('via_stack', b_layer='Metal1', t_layer='Metal5', vn_columns=2, vn_rows=2)
+    size = side * 1e6
+    plate_box = layout.shapes(cell, (126, 0))[0]
+
+    def draw(x, y):
+        ox, oy = x + 2.62, y + 0.6
+        layout.place(cell, ox, oy)
+        middle = oy + plate_box.center().y
+        # a plate narrower than the TopMetal1 minimum is covered by the tab
+        end = plate_box.right if plate_box.height() < 1.64 else plate_box.left + 0.1
+        layout.box((126, 0), ox - 2.62, middle - 0.82, ox + end, middle + 0.82)
+        layout.place(top_stack, ox - 1.8, middle)
+        layout.box((67, 0), ox + size + 0.5, oy - 0.6, ox + size + 2.4, oy + 1.0)
+        layout.place(bottom_stack, ox + size + 1.8, oy + 0.3)
+
+    unit = Unit('mim', None, size + 5.02, 0.0, size + 1.2, draw)
+    middle = 0.6 + plate_box.center().y
+    unit.terminals = [('left', plate, middle - 0.13, 2.62 - 1.8, 0.26),
+                      ('right', bottom, 0.6 + 0.3 - 0.13, 2.62 + size + 1.8, 0.26)]
+    return unit
+
+
+def build_stack(layout, tokens, devices):
+    """Groups of units of one stack from the bottom up, and the share of every device used."""
+    groups, used = [[]], {}
+    for token in tokens.split():
+        if token == '|':
+            groups.append([])
+            continue
+        name, _, parts = token.partition('/')
+        parts = int(parts or 1)
+        if name == 'dummy':
+            groups[-1].append(name)
+            continue
+        device = devices[name]
+        values, nets = device['values'], device['nets']
+        if device['model'] == 'npn13G2':
+            groups[-1].append(npn_unit(layout, nets))
+        elif device['model'] == 'cap_cmim':
+            groups[-1].append(mim_unit(layout, values['w'], nets))
+        else:
+            fingers = int(values.get('ng', 1))
+            for _ in range(fingers // parts):
+                groups[-1].append(mos_unit(layout, device['model'], values['w'] / fingers, values['l'], nets, nets[3]))
+        used[name] = used.get(name, 0) + 1 / parts
+
+    # dummies copy the nearest finger, with every terminal on its bulk
+    for group in groups:
+        for at, unit in enumerate(group):
+            if unit == 'dummy':
+                model = next(other for other in group[at + 1:] + group[:at][::-1] if other != 'dummy')
+                group[at] = mos_unit(layout, 'sg13_lv_' + model.kind, model.finger, model.length, [model.bulk] * 4, model.bulk)
+    return groups, used
+
+
+def add_ties(layout, groups, width):
+    """A substrate or well tie at the foot of every MOS group and then every TIE_EVERY um."""
+    tied = []
+    for group in groups:
+        kind = group[0].kind
+        if kind not in ('nmos', 'pmos'):
+            tied.append(group)
+            continue
+        bulk = 'VSS' if kind == 'nmos' else group[0].bulk
+        height, filled = 0.0, [tie_unit(layout, kind, bulk, width)]
+        for unit in group:
+            height += unit.high - unit.low + UNIT_GAP
+            if height > TIE_EVERY:
+                filled.append(tie_unit(layout, kind, bulk, width))
+                height = unit.high - unit.low + UNIT_GAP
+            filled.append(unit)
+        tied.append(filled)
+    return tied
+
+
+def choose_sides(groups):
+    """Swap source and drain of a finger where that keeps a net on one channel."""
+    sides = {'left': set(), 'right': set()}
+    for group in groups:
+        for unit in group:
+            if getattr(unit, 'swappable', False):
+                gate, source, drain = unit.terminals
+                keep = (source[1] not in sides['left']) + (drain[1] not in sides['right'])
+                swap = (drain[1] not in sides['left']) + (source[1] not in sides['right'])
+                if swap < keep:
+                    unit.terminals = [gate, ('left', drain[1], *source[2:]), ('right', source[1], *drain[2:])]
+            for side, net, *_ in unit.terminals:
+                sides[side].add(net)
+    return {side: order(nets) for side, nets in sides.items()}
+
+
+def order(nets):
+    return sorted(nets, key=lambda net: (LAST_NETS.index(net) if net in LAST_NETS else -1, net))
+
+
+def main():
+    cells = read_cells()
+    blocks = flatten(cells)
+    layout = Layout()
+
+    # units of every stack, tier by tier
+    tiers, placed = [], {}
+    for names in TIERS:
+        tier = []
+        for instance in names:
+            cell, devices = blocks[instance]
+            for tokens in STACKS[cell]:
+                groups, used = build_stack(layout, tokens, devices)
+                for name, share in used.items():
+                    placed[f'{instance}.{name}'] = placed.get(f'{instance}.{name}', 0) + share
+                width = max(unit.width for group in groups for unit in group)
+                groups = add_ties(layout, groups, width)
+                tier.append((width, groups, choose_sides(groups)))
+        tiers.append(tier)
+    every = {f'{instance}.{name}' for instance, (_, devices) in blocks.items() for name in devices}
+    wrong = {name: placed.get(name, 0) for name in every if abs(placed.get(name, 0) - 1) > 1e-9}
+    if wrong:
+        sys.exit(f'devices not placed exactly once: {wrong}')
+
+    # a bus line for every net on more than one channel, a spine for one on more than one tier
+    channels = {}
+    for number, tier in enumerate(tiers):
+        for width, groups, sides in tier:
+            for nets in sides.values():
+                for net in nets:
+                    channels.setdefault(net, []).append(number)
+    bused = {net for net, numbers in channels.items() if len(numbers) > 1}
+    spines = {net: -1.0 - BUS_PITCH * i for i, net in enumerate(order(net for net in bused if len(set(channels[net])) > 1))}
+
+    # stacks, trunks and bus lines
+    y, spine_ends = 0.0, {}
+    labels = {}
+    for tier in tiers:
+        x, top, reach = 0.0, y, {}
+        trunk_ends = []
+        for width, groups, sides in tier:
+            x0 = x + CHANNEL_GAP + TRUNK_PITCH * len(sides['left'])
+            trunks = {'left': {net: x0 - CHANNEL_GAP - TRUNK_PITCH * i for i, net in enumerate(sides['left'])},
+                      'right': {net: x0 + width + CHANNEL_GAP + TRUNK_PITCH * i for i, net in enumerate(sides['right'])}}
+            ends = {}
+            cursor = y
+            for number, group in enumerate(groups):
+                cursor += GROUP_GAP * (number > 0)
+                start = cursor
+                for unit in group:
+                    origin = cursor - unit.low
+                    unit.draw(x0, origin)
+                    for side, net, offset, inner, height in unit.terminals:
+                        trunk = trunks[side][net]
+                        layout.box(METAL[1], trunk, origin + offset, x0 + inner, origin + offset + height)
+                        layout.via(1, trunk, origin + offset + height / 2)
+                        ends.setdefault((trunk, net), []).append(origin + offset + height / 2)
+                    cursor = origin + unit.high + UNIT_GAP
+                if any(unit.kind == 'pmos' for unit in group):
+                    layout.box(NWELL, x0 - 0.4, start - 0.1, x0 + width + 0.4, cursor - UNIT_GAP + 0.1)
+            top = max(top, cursor)
+            trunk_ends.append(ends)
+            x = x0 + width + CHANNEL_GAP + TRUNK_PITCH * len(sides['right']) + 0.5
+        nets = order({net for ends in trunk_ends for _, net in ends if net in bused})
+        lines = {net: top + TIER_GAP / 2 + BUS_PITCH * i for i, net in enumerate(nets)}
+        for ends in trunk_ends:
+            for (trunk, net), ys in ends.items():
+                ys = ys + ([lines[net]] if net in lines else [])
+                layout.box(METAL[2], trunk - TRUNK_WIDTH / 2, min(ys) - 0.145, trunk + TRUNK_WIDTH / 2, max(ys) + 0.145)
+                labels.setdefault(net, (2, trunk, ys[0]))
+                if net in lines:
+                    layout.via(2, trunk, lines[net])
+                    reach.setdefault(net, []).append(trunk)
+        for net, xs in reach.items():
+            if net in spines:
+                xs = xs + [spines[net]]
+                layout.via(3, spines[net], lines[net])
+                spine_ends.setdefault(net, []).append(lines[net])
+            layout.box(METAL[3], min(xs) - 0.2, lines[net] - BUS_WIDTH / 2, max(xs) + 0.2, lines[net] + BUS_WIDTH / 2)
+            labels[net] = (3, min(xs), lines[net])
+        y = top + TIER_GAP + BUS_PITCH * len(lines) + TIER_GAP
+    for net, ys in spine_ends.items():
+        layout.box(METAL[4], spines[net] - BUS_WIDTH / 2, min(ys) - 0.2, spines[net] + BUS_WIDTH / 2, max(ys) + 0.2)
+        labels[net] = (4, spines[net], ys[0])
+
+    for port in cells['ennor']['ports']:
+        layout.label(*labels[port][:1], port, *labels[port][1:])
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.layout.write(str(OUTPUT))
+    box = layout.top.dbbox()
+    print(f'wrote {OUTPUT.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, {box.area() * 1e-6:.4f} mm2')
+
+
+if __name__ == '__main__':
+    main()
