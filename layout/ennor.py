@@ -17,12 +17,12 @@ OUTPUT = ROOT / 'build/gds/ennor.gds'
 # copy of the next finger, and "|" starts a new group (its own well or tie)
 STACKS = {
     'ennor_bias': [
-        'xp3 xp4 xp3c xp4c xp5 xp5c xq1f xq1c xq2f xq2c xpb | xmb',
+        'xp3 xp4 xp3c xp4c',
+        'xp5 xp5c xq1f xq1c xq2f xq2c xpb | xmb',
         'xm1a xm1b xm1c xm1d xm1e xm2a xm2b xm2c xm2d xm2e',
         'xq1ta xq1tb xq1tc xq1td xq1te xq2ta xq2tb xq2tc xq2td xq2te xnba xnbb xnbc xnbd xnbe',
-        'xq1i xq1d xq2i xq2d',
         'xq1s xq2s',
-        'xmra xmrb',
+        'xq1i xq1d xq2i xq2d xmra xmrb',
     ],
     'ennor_start': [
         'xdb xdd1 xdd2 xpu | xda1 xda2 xdc xpd xipg xipc xinj | xkick',
@@ -32,7 +32,8 @@ STACKS = {
     ],
     'ennor_buffer': [
         'xtail1 xtail2 xtail3 xtail4 xtail5 | xmd xmo',
-        'dummy xinp1 xinn1 xinp2 xinn2 xinp3 xinn3 xinp4 xinn4 xinp5 xinn5 xinp6 xinn6 xinp7 xinn7 xinp8 xinn8 dummy | xcc',
+        'dummy xinp1 xinn1 xinp2 xinn2 xinp3 xinn3 xinp4 xinn4 xinp5 xinn5 xinp6 xinn6 xinp7 xinn7 xinp8 xinn8 dummy',
+        'xcc',
     ],
     # halves in common centroid, the upper one split over two wells
     'ennor_divider': [
@@ -50,8 +51,8 @@ STACKS = {
 }
 TIERS = [
     ['xbias'],
-    ['xstart', 'xctat', 'xbuf', 'xdiv'],
-    ['xs1', 'xs2', 'xs3', 'xs4'],
+    ['xstart', 'xctat', 'xbuf', 'xdiv', 'xs1'],
+    ['xs2', 'xs3', 'xs4'],
 ]
 
 # MID sits between TOP and VSS in every channel and bus, so its wiring couples about
