@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test layout check clean
+.PHONY: all typical test layout picture check clean
 
 all: typical
 
@@ -15,6 +15,9 @@ test:
 
 layout:
 	$(PYTHON) layout/ennor.py
+
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/gds/ennor.gds -rd png=doc/ennor_layout.png
 
 check: test layout
 	@for config in $(CONFIGS); do \

@@ -14,7 +14,8 @@ OUTPUT = ROOT / 'build/gds/ennor.gds'
 # arrangement
 # every block is one or more stacks of single-finger units, listed from the bottom up.
 # "name" places every finger of a device, "name/2" half of them, "dummy" a tied-off
-# copy of the next finger, and "|" starts a new group (its own well or tie)
+# copy of the next finger, "|" starts a new group (its own well or tie) and "~" turns
+# a capacitor over, with its top plate on the right
 STACKS = {
     'ennor_bias': [
         'xp3 xp4 xp3c xp4c',
@@ -25,23 +26,24 @@ STACKS = {
         'xq1i xq1d xq2i xq2d xmra xmrb',
     ],
     'ennor_start': [
-        'xdb xdd1 xdd2 xpu | xda1 xda2 xdc xpd xipg xipc xinj | xkick',
+        'xdb xdd1 xdd2 xpu | xda1 xda2 xdc xpd xipg xipc xinj | xkick~',
     ],
     'ennor_ctat': [
-        'xpq xpqc | xq1 xq2 xq3 xq4',
+        'xpq xpqc',
+        'xq1 xq2 xq3 xq4',
     ],
     'ennor_buffer': [
-        'xtail1 xtail2 xtail3 xtail4 xtail5 | xmd xmo',
+        'xtail1 xtail2 xtail3 xtail4 xtail5',
         'dummy xinp1 xinn1 xinp2 xinn2 xinp3 xinn3 xinp4 xinn4 xinp5 xinn5 xinp6 xinn6 xinp7 xinn7 xinp8 xinn8 dummy',
-        'xcc',
+        'xmd xmo | xcc',
     ],
     # halves in common centroid, the upper one split over two wells
     'ennor_divider': [
         'xupper1 xupper2 | xlower1 xlower2 xlower3 xlower4 | xupper3 xupper4',
     ],
     'ennor_ptat_p': [
-        'xpt xptc | xnsa xnsb xnsc xnsd xnse',
         'dummy xdi/2 xin xdi/2 dummy',
+        'xpt xptc | xnsa xnsb xnsc xnsd xnse',
     ],
     'ennor_ptat_n': [
         'xnta xntb xntc xntd xnte',
@@ -55,9 +57,11 @@ TIERS = [
     ['xs2', 'xs3', 'xs4'],
 ]
 
-# MID sits between TOP and VSS in every channel and bus, so its wiring couples about
-# equally to both and the divider ratio holds for fast supply and start-up transients
+# MID, at about 0.5 Gohm, is wired between a TOP trunk and a VSS trunk in every channel
+# and bus, and TOP follows it as a guard where no device needs TOP. Its wiring then
+# couples about as much to TOP as to VSS, so the divider ratio holds for fast steps
 LAST_NETS = ['TOP', 'MID', 'VSS']
+GUARDS = {'MID': 'TOP'}
 
 # layers and rules (um)
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -66,13 +70,14 @@ VIA = [None, (19, 0), (29, 0), (49, 0)]
 LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
 TRUNK_PITCH = 0.5
 TRUNK_WIDTH = 0.24
-BUS_PITCH = 0.6
-BUS_WIDTH = 0.3
+BUS_PITCH = 0.5
+BUS_WIDTH = 0.24
 CHANNEL_GAP = 1.0
 UNIT_GAP = 0.35
 GROUP_GAP = 2.5
 TIE_EVERY = 12.0
-TIER_GAP = 3.0
+BUS_GAP = 1.0
+TIER_GAP = 1.5
 
 SCALE = {'f': 'e-15', 'p': 'e-12', 'n': 'e-9', 'u': 'e-6', 'm': 'e-3', 'k': 'e3'}
 
@@ -145,8 +150,8 @@ class Layout:
             self.cache[name] = cell
         return self.cache[name]
 
-    def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    def place(self, cell, x, y, mirrored=False):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90 if mirrored else pya.DTrans.R0, x, y)))
 
     def shapes(self, cell, layer):
         region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*layer))).merged()
@@ -164,11 +169,15 @@ def microns(number):
 
 
 class Unit:
-    """One finger, tie, bipolar or capacitor of a stack. Terminals are (side, net, y, x_reach)."""
+    """One finger, tie, bipolar or capacitor of a stack.
+
+    Its terminals are (side, net, height above the origin, reach into the unit, stub width).
+    """
 
     def __init__(self, kind, bulk, width, low, high, draw):
         self.kind, self.bulk, self.width, self.low, self.high, self.draw = kind, bulk, width, low, high, draw
         self.terminals = []
+        self.swappable = False
 
 
 def mos_unit(layout, model, finger, length, nets, bulk):
@@ -235,55 +244,63 @@ def npn_unit(layout, nets):
     return unit
 
 
-def mim_unit(layout, side, nets):
+def mim_unit(layout, side, nets, mirrored):
     plate, bottom = nets[:2]
     cell = layout.pcell('cmim', w=microns(side), l=microns(side))
     top_stack = layout.pcell('via_stack', b_layer='Metal1', t_layer='TopMetal1', vn_columns=2, vn_rows=2)
     bottom_stack = layout.pcell('via_stack', b_layer='Metal1', t_layer='Metal5', vn_columns=2, vn_rows=2)
     size = side * 1e6
+    width = size + 5.02
     plate_box = layout.shapes(cell, (126, 0))[0]
+    middle = 0.6 + plate_box.center().y
+
+    def at(u):
+        return width - u if mirrored else u
 
     def draw(x, y):
-        ox, oy = x + 2.62, y + 0.6
-        layout.place(cell, ox, oy)
-        middle = oy + plate_box.center().y
+        def box(layer, u0, y0, u1, y1):
+            layout.box(layer, x + at(u0), y + y0, x + at(u1), y + y1)
+
+        layout.place(cell, x + at(2.62), y + 0.6, mirrored)
         # a plate narrower than the TopMetal1 minimum is covered by the tab
         end = plate_box.right if plate_box.height() < 1.64 else plate_box.left + 0.1
-        layout.box((126, 0), ox - 2.62, middle - 0.82, ox + end, middle + 0.82)
-        layout.place(top_stack, ox - 1.8, middle)
-        layout.box((67, 0), ox + size + 0.5, oy - 0.6, ox + size + 2.4, oy + 1.0)
-        layout.place(bottom_stack, ox + size + 1.8, oy + 0.3)
+        box((126, 0), 0, middle - 0.82, 2.62 + end, middle + 0.82)
+        layout.place(top_stack, x + at(0.82), y + middle)
+        box((67, 0), size + 3.12, 0, size + 5.02, 1.6)
+        layout.place(bottom_stack, x + at(size + 4.42), y + 0.9)
 
-    unit = Unit('mim', None, size + 5.02, 0.0, size + 1.2, draw)
-    middle = 0.6 + plate_box.center().y
-    unit.terminals = [('left', plate, middle - 0.13, 2.62 - 1.8, 0.26),
-                      ('right', bottom, 0.6 + 0.3 - 0.13, 2.62 + size + 1.8, 0.26)]
+    unit = Unit('mim', None, width, 0.0, size + 1.2, draw)
+    sides = ('right', 'left') if mirrored else ('left', 'right')
+    unit.terminals = [(sides[0], plate, middle - 0.13, at(0.82), 0.26),
+                      (sides[1], bottom, 0.9 - 0.13, at(size + 4.42), 0.26)]
     return unit
 
 
-def build_stack(layout, tokens, devices):
-    """Groups of units of one stack from the bottom up, and the share of every device used."""
-    groups, used = [[]], {}
+def build_stack(layout, tokens, devices, left):
+    """Groups of units of one stack from the bottom up. left counts the fingers not yet placed."""
+    groups = [[]]
     for token in tokens.split():
         if token == '|':
             groups.append([])
             continue
-        name, _, parts = token.partition('/')
+        mirrored = token.endswith('~')
+        name, _, parts = token.rstrip('~').partition('/')
         parts = int(parts or 1)
         if name == 'dummy':
             groups[-1].append(name)
             continue
         device = devices[name]
         values, nets = device['values'], device['nets']
+        fingers = int(values.get('ng', 1))
+        count = min(-(-fingers // parts), left[name])
+        left[name] -= count
         if device['model'] == 'npn13G2':
-            groups[-1].append(npn_unit(layout, nets))
+            groups[-1] += [npn_unit(layout, nets)] * count
         elif device['model'] == 'cap_cmim':
-            groups[-1].append(mim_unit(layout, values['w'], nets))
+            groups[-1] += [mim_unit(layout, values['w'], nets, mirrored)] * count
         else:
-            fingers = int(values.get('ng', 1))
-            for _ in range(fingers // parts):
+            for _ in range(count):
                 groups[-1].append(mos_unit(layout, device['model'], values['w'] / fingers, values['l'], nets, nets[3]))
-        used[name] = used.get(name, 0) + 1 / parts
 
     # dummies copy the nearest finger, with every terminal on its bulk
     for group in groups:
@@ -291,7 +308,7 @@ def build_stack(layout, tokens, devices):
             if unit == 'dummy':
                 model = next(other for other in group[at + 1:] + group[:at][::-1] if other != 'dummy')
                 group[at] = mos_unit(layout, 'sg13_lv_' + model.kind, model.finger, model.length, [model.bulk] * 4, model.bulk)
-    return groups, used
+    return groups
 
 
 def add_ties(layout, groups, width):
@@ -319,7 +336,7 @@ def choose_sides(groups):
     sides = {'left': set(), 'right': set()}
     for group in groups:
         for unit in group:
-            if getattr(unit, 'swappable', False):
+            if unit.swappable:
                 gate, source, drain = unit.terminals
                 keep = (source[1] not in sides['left']) + (drain[1] not in sides['right'])
                 swap = (drain[1] not in sides['left']) + (source[1] not in sides['right'])
@@ -327,6 +344,8 @@ def choose_sides(groups):
                     unit.terminals = [gate, ('left', drain[1], *source[2:]), ('right', source[1], *drain[2:])]
             for side, net, *_ in unit.terminals:
                 sides[side].add(net)
+    for nets in sides.values():
+        nets.update(GUARDS[net] for net in list(nets) if net in GUARDS)
     return {side: order(nets) for side, nets in sides.items()}
 
 
@@ -340,23 +359,22 @@ def main():
     layout = Layout()
 
     # units of every stack, tier by tier
-    tiers, placed = [], {}
+    tiers, unplaced = [], {}
     for names in TIERS:
         tier = []
         for instance in names:
             cell, devices = blocks[instance]
+            left = {name: int(device['values'].get('ng', 1)) for name, device in devices.items()}
             for tokens in STACKS[cell]:
-                groups, used = build_stack(layout, tokens, devices)
-                for name, share in used.items():
-                    placed[f'{instance}.{name}'] = placed.get(f'{instance}.{name}', 0) + share
+                groups = build_stack(layout, tokens, devices, left)
                 width = max(unit.width for group in groups for unit in group)
                 groups = add_ties(layout, groups, width)
                 tier.append((width, groups, choose_sides(groups)))
+            unplaced.update({f'{instance}.{name}': count for name, count in left.items() if count})
         tiers.append(tier)
-    every = {f'{instance}.{name}' for instance, (_, devices) in blocks.items() for name in devices}
-    wrong = {name: placed.get(name, 0) for name in every if abs(placed.get(name, 0) - 1) > 1e-9}
-    if wrong:
-        sys.exit(f'devices not placed exactly once: {wrong}')
+    missing = set(blocks) - {instance for names in TIERS for instance in names}
+    if unplaced or missing:
+        sys.exit(f'not placed: fingers {unplaced}, blocks {sorted(missing)}')
 
     # a bus line for every net on more than one channel, a spine for one on more than one tier
     channels = {}
@@ -394,11 +412,15 @@ def main():
                     cursor = origin + unit.high + UNIT_GAP
                 if any(unit.kind == 'pmos' for unit in group):
                     layout.box(NWELL, x0 - 0.4, start - 0.1, x0 + width + 0.4, cursor - UNIT_GAP + 0.1)
+            for side, nets in sides.items():
+                for net, guard in GUARDS.items():
+                    if net in nets and (trunks[side][guard], guard) not in ends:
+                        ends[trunks[side][guard], guard] = ends[trunks[side][net], net]
             top = max(top, cursor)
             trunk_ends.append(ends)
             x = x0 + width + CHANNEL_GAP + TRUNK_PITCH * len(sides['right']) + 0.5
         nets = order({net for ends in trunk_ends for _, net in ends if net in bused})
-        lines = {net: top + TIER_GAP / 2 + BUS_PITCH * i for i, net in enumerate(nets)}
+        lines = {net: top + BUS_GAP + BUS_PITCH * i for i, net in enumerate(nets)}
         for ends in trunk_ends:
             for (trunk, net), ys in ends.items():
                 ys = ys + ([lines[net]] if net in lines else [])
@@ -414,7 +436,7 @@ def main():
                 spine_ends.setdefault(net, []).append(lines[net])
             layout.box(METAL[3], min(xs) - 0.2, lines[net] - BUS_WIDTH / 2, max(xs) + 0.2, lines[net] + BUS_WIDTH / 2)
             labels[net] = (3, min(xs), lines[net])
-        y = top + TIER_GAP + BUS_PITCH * len(lines) + TIER_GAP
+        y = top + BUS_GAP + BUS_PITCH * len(lines) + TIER_GAP
     for net, ys in spine_ends.items():
         layout.box(METAL[4], spines[net] - BUS_WIDTH / 2, min(ys) - 0.2, spines[net] + BUS_WIDTH / 2, max(ys) + 0.2)
         labels[net] = (4, spines[net], ys[0])

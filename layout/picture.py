@@ -1,0 +1,13 @@
+import os
+
+import pya
+
+# gds and png are given with -rd
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp'))
+view.max_hier()
+view.set_config('background-color', '#ffffff')
+view.set_config('grid-visible', 'false')
+view.zoom_fit()
+view.save_image(png, 1000, 700)
