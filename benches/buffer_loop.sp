@@ -21,11 +21,6 @@ vdiv top top_in dc 0
 xdiv top_in mid 0 ennor_divider
 xs1 vcc 0 pg pc ng mid o1 ennor_ptat_p
 
-* estimated wire loads, as in the top level
-cw_vbe vbe 0 5f
-cw_top top 0 5f
-cw_mid mid 0 5f
-cw_o1 o1 0 5f
 
 .control
 save $seed_nets vsup#branch vdiv#branch vtail#branch vbreak#branch

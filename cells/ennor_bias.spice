@@ -44,9 +44,4 @@ xqfc vr PC qf VDD sg13_lv_pmos w=2u l=1u
 xpb PC PC VDD VDD sg13_lv_pmos w=0.3u l=15u
 xnb PC NG VSS VSS sg13_lv_nmos w=0.15u l=75u
 
-cw_x x VSS 1f
-cw_vr vr VSS 2f
-cw_b b VSS 1f
-cw_s s VSS 1f
-
 .ends ennor_bias

@@ -14,7 +14,4 @@ xdi OUT OUT s s sg13_lv_pmos w=12.5u l=12u ng=10
 xnsa OUT NG ns_1 VSS sg13_lv_nmos w=0.35u l=87.5u
 xnsb ns_1 NG VSS VSS sg13_lv_nmos w=0.35u l=87.5u
 
-cw_pt pt VSS 1f
-cw_s s VSS 2f
-
 .ends ennor_ptat_p

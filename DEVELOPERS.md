@@ -6,6 +6,7 @@
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file; `ennor.spice` is the top level |
 | `benches/` | plain ngspice decks, one a bench, and `measure.py`, which turns their data into figures |
+| `layout/` | `ennor.py`, which draws the reference, and `picture.py`, which renders it |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `tests/` | tests of the project's own measurements and of the seed generator; `cases/` holds their inputs, `faults/` the planted faults |
 | `doc/` | the design review table and the record of design failures |
@@ -58,6 +59,27 @@ Decks write their vectors with `wrdata` (names in the first row) or `echo`. `ben
 The mismatch bench prints no figure unless VREF and the supply current stay inside these windows at every sample of its last 1 ms, and VREF changes over that window by at most 0.05% of its level. The change is twice the step between the means of the two halves of the window. At tt the bias relaxes with a time constant of about 0.7 ms, and the 6 ms run leaves a change near 0.01%, so a sample that has not settled gives no figure instead of a low mean.
 
 dead_start and startup_slow_ramp are errors when their supply is not what the bench intends: dead_start when VDD moves by more than 1%, startup_slow_ramp when VDD has no ramp or falls below 99% of its final value after the ramp.
+
+## Layout
+
+The reference is drawn by `layout/ennor.py` into `build/gds/ennor.gds`, with `make layout`. The script reads every device, its nets and its w, l and ng from `cells/*.spice`, so the drawing follows the circuit without edits. It holds only the arrangement: for each block, its stacks of units from the bottom up (`STACKS`), and the order of the blocks in three tiers (`TIERS`).
+
+Every MOS device is drawn as single-finger PCells of the kit (library SG13_dev), one above the other. A token `xdi/2` places half of a device's fingers, so a pair can be interdigitated, and `|` starts a new group. A group of PMOS fingers shares one n-well, tied to the bulk net of its first finger, and every group gets a substrate or well tie at its foot and another after about every 12 um of height. The npn13G2 is the kit's own cell from `sg13g2_pr.gds`, and the MIM capacitors come from the cmim PCell.
+
+The wiring is one scheme throughout:
+
+| Layer | Use |
+|---|---|
+| Metal1 | a stub from each gate, source, drain or tie to its channel |
+| Metal2 | one vertical trunk per net in the channel on each side of a stack (gates and sources on the left, drains on the right, swapped where that saves a trunk) |
+| Metal3 | one horizontal bus line per net above each tier, for every net on more than one channel |
+| Metal4 | one vertical spine per net at the left edge, for every net on more than one tier |
+
+MID is a node of about 0.5 Gohm. Its trunks and bus line lie between one of TOP and one of VSS, and a TOP trunk runs beside it where no device needs TOP, so its wiring couples about equally to TOP and VSS and no supply net runs beside it. `signoff extract signoff/ennor_layout.toml ennor` gives the extracted netlist in a few seconds, and the capacitors on `mid` in `build/extracted/ennor.spice` show the balance.
+
+`make picture` renders the drawing into `doc/ennor_layout.png` with `layout/picture.py`.
+
+DRC, LVS and the rows on the extracted netlist are judged by `signoff run signoff/ennor_layout.toml`. While the layout is being changed, `--only drc,lvs` is enough.
 
 ## Measurements
 
