@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test check clean
+.PHONY: all typical test layout rules check clean
 
 all: typical
 
@@ -13,7 +13,10 @@ typical:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/ennor.gds --top ennor
+
+check: test rules
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
