@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test layout picture check clean
+.PHONY: all typical test layout picture rules check clean
 
 all: typical
 
@@ -19,7 +19,10 @@ layout:
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/ennor.gds -rd png=doc/ennor_layout.png
 
-check: test layout
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/ennor.gds --top ennor
+
+check: test rules
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
