@@ -1,7 +1,7 @@
 .subckt ennor_buffer VDD VSS NG VBE FB TOP
 
 * tail 3 I_U
-* five 50 um segments of six 0.5 um fingers, the NG sink density at 6 I_P
+* one 0.35 um finger at three times the density of the NG diode
 xtail tail NG VSS VSS sg13_lv_nmos w=0.35u l=29.2u
 
 * input pair

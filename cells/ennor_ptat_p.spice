@@ -6,7 +6,7 @@ xptc s PC pt VDD sg13_lv_pmos w=2u l=1u
 
 * pair in one n-well tied to s
 * the diode is ten input-sized fingers, a density ratio of 10 at equal currents
-* l=12u keeps the diode's vsd above 4 VT at ff and 70 C
+* l=12u keeps the diode's vsd at 3.5 VT or more, the least at ff and 70 C
 xin VSS IN s s sg13_lv_pmos w=1.25u l=12u
 xdi OUT OUT s s sg13_lv_pmos w=12.5u l=12u ng=10
 

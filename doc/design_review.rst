@@ -187,3 +187,85 @@ The start-up node alone could not turn the injector on at slow, 0 C, because the
      - low
      - The kick is kept. The restart bench, where VDD is steady and there is no kick at all, shows the pull-up starting the reference at every corner. A bench with a slow ramp was not run.
      - restart (restart_steady)
+
+Cases of the first cut at the corners
+-------------------------------------
+
+The first cut was run at its own corners and at crossings, on the schematic. Each case below is one of those runs, with the change it led to and the run of the present design that covers it. The present figures are schematic runs of `signoff sim` at tt, slow and fast, in that order, and of the crossing runs in the crossings document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Case of the first cut
+     - Change
+     - Covered by, with the present figure
+   * - 27
+     - Gate current drawn from NG was 9.2% of I_U at tt, 3.1% at slow and 25.6% at fast.
+     - NG devices cut to about 850 um2 in 0.35 um fingers of 44 to 131 um.
+     - gate_share (stretch row): 2.7%, 0.9% and 8.7%. Still above the 3% budget at fast, and pending.
+   * - 28
+     - The triode devices drew 0.80 nA of gate current at fast against a 1.06 nA feed of the triode gate.
+     - One 0.15 um by 110 um triode device, with a gate fed by a full I_U through an NMOS diode and one NMOS step.
+     - gate_share, line vr: 1.3%, 0.5% and 3.3%.
+   * - 29
+     - The NG sinks carried 0.91, 0.97 and 0.80 of their PG partners.
+     - The same gate cut, and every NG copy at 0.35 um fingers.
+     - tempco (tc_box): 5.3, 14.9 and 52 ppm/C.
+   * - 30
+     - tc_box was 224 ppm/C at ff, 1.08 V, and 184 ppm/C at ff, 1.32 V.
+     - The same gate cut, a mirror ratio of 4 and an output stage density ratio of 6.
+     - tempco at the crossings: 77.9 ppm/C at ff, 1.08 V, and 80.6 ppm/C at ff, 1.32 V, with the passives at wcs.
+   * - 31
+     - An ideal buffer on NG alone made tc_box worse at fast, 380 ppm/C.
+     - The gate area was cut at its source, and the stages were centred again at every corner.
+     - tempco (tc_box) at fast: 52 ppm/C.
+   * - 32
+     - An ideal buffer on the triode gate alone gave 124 ppm/C and 1.87 %/V at fast.
+     - The new triode gate generator, and cascodes of 2u/1u on every PMOS source with a cascode on m2.
+     - tempco and line at fast: 52 ppm/C and 0.47 %/V.
+   * - 33
+     - The bias current peaked at 40 I_U and relaxed with a time constant of 0.86 ms at tt.
+     - A mirror ratio of 4, which lowers the loop gain at the operating point, and PG sources at 4u/10u, which halve the PG line.
+     - bias_start (bias_startup): 0.35, 0.34 and 0.47 ms; 0.31 to 0.47 ms at the crossings.
+   * - 34
+     - After a 1 ms supply ramp the reference took 15.4 to 21.5 ms to start.
+     - The same bias change.
+     - startup_slow_ramp: 0.44, 0.27 and 0 ms after the ramp ends.
+   * - 35
+     - From the dead state with the supply steady the reference had not started 24 ms after release at slow.
+     - The same bias change.
+     - dead_start: 0.40, 0.27 and 0.48 ms; 0.36 to 0.55 ms at the crossings.
+   * - 36
+     - The restart took 8.6 ms at ss, 1.08 V, 70 C.
+     - The same bias change.
+     - restart at the crossings: 1.24 ms at ss, 1.08 V, 70 C, and at most 0.77 ms elsewhere.
+   * - 37
+     - VREF rose up to 0.4 V above its final level after a fast ramp, and up to 0.76 V after the restart clamp at ff, 1.32 V, 0 C.
+     - None beyond the bias change.
+     - power_up (vref_peak, stretch row): 0.558, 0.577 and 0.550 V, against 0.65 V. After the restart clamp VREF still peaks at 0.79 to 0.83 V at the ss crossings and at the supply at ff, where the clamp on NG cuts the output stage tail. No row bounds the restart peak, and it is listed as pending.
+   * - 38
+     - At fast the injector put 38 pA into NG and took 20 pA from PG, and the gates of xdc and xpd drew 32 pA from NG.
+     - None.
+     - bias_start (inj_pa, inj_pct): the start-up's net current into NG is -18, -6 and -38 pA, 0.4%, 0.1% and 0.9% of I_U.
+   * - 39
+     - The cascode gates took 108 pA from PC at fast, about 10% of the xpb branch.
+     - Cascodes of 2u/1u in place of 10 um by 2 um.
+     - gate_share, line PC: 0.004%, 0.03% and 0.48%.
+   * - 40
+     - At fast the divider drew 5.8% of the follower tail, and the follower offset was -3.15 mV.
+     - None.
+     - buffer_loop: 3.9% and -2.2 mV at fast, and 4.7 to 7.2% and -3.1 to -5.1 mV at the ff crossings. Both stay above the plan's budgets of 1.3% and 1 mV, and are listed as pending.
+   * - 41
+     - The mismatch bench read VREF at 2 ms while the bias still relaxed.
+     - The bench runs 6 ms and prints no figure unless the supply current and VREF have stopped moving over the last millisecond.
+     - mismatch (mismatch_sigma): 0.82% of the mean over 50 samples.
+   * - 42
+     - Comments gave headrooms that the simulation at fast did not show.
+     - The comments of the bias and the stages were checked against operating points at tt, slow and fast of the present design.
+     - Operating points at the three corners: NG diode at 0.147 V at fast (5.0 VT), stage diodes at 0.105 V (3.5 VT), main PMOS sources at 89 to 121 mV, output stage input drain 0.09 to 0.14 V above its source.
+   * - 43
+     - About 230 of the 285 lines of each DC, AC and noise deck were generated seeds.
+     - The seeds moved into generated includes beside benches/seeds.py.
+     - The decks tempco, line, psrr, noise and gate_share read benches/seeds.inc, and buffer_loop reads benches/buffer_loop_seeds.inc.

@@ -64,3 +64,21 @@ Each failure met while the first cut was designed, with its cause and the fix th
    * - bias_start printed no settling time.
      - At fast the unit current was still falling at the end of the 2 ms run.
      - The run is 15 ms long, and the settling time is printed at every corner.
+   * - tc_box reached 184 ppm/C and line regulation 2.28 %/V at fast, and a quarter of I_U left NG as gate current there.
+     - At ff and 70 C the thin-oxide gates on NG tunnel about 0.25 pA/um2, and in long narrow devices a term that grows with gate length at the channel edges adds 0.06 to 0.16 pA/um. 3000 um2 on NG drew about 0.5 nA against an I_U of 2 nA, so every NG sink ran short of its PG partner.
+     - Every NMOS on NG is cut to the least gate that its matching allows, in 0.35 um fingers of 44 to 131 um. The triode device is 0.15 um wide. tc_box is 52 ppm/C and line regulation 0.47 %/V at fast.
+   * - The NG copies drifted apart by several percent between corners once their fingers were narrowed.
+     - Fingers under about 0.5 um shift the threshold with width, so copies of different finger width do not track.
+     - Every NMOS copy of I_U has 0.35 um fingers, and ratios are set by finger count and length only.
+   * - The triode gate current took 0.8 nA of its 1.06 nA feed at fast, which starved the PTAT step that sets the triode gate.
+     - The triode device ran in strong inversion with 60 um2 of gate, fed by a fraction of I_U.
+     - The triode gate is an NMOS diode plus one NMOS step of density ratio 30, fed by a full I_U, and the triode device is 0.15 um by 110 um. Its gate current is 3.3% of the feed at fast.
+   * - The unit current took 2.6 to 5.2 ms to settle within 1% after power-up (bias_start).
+     - The injector left the loop at about 40 I_U, and with a mirror ratio of 2 and a triode gate that rises with current, the loop gain at the operating point was about 0.8, so the excess decayed with a time constant of 0.26 ms.
+     - Attempt 1: a weaker injector (10 um and 30 um gates) did not shorten the settling and stretched the restart at slow to 2.07 ms. Attempt 2: every PG source at 4u/10u in place of 8u/20u, which halves the PG line, gave 0.95, 0.72 and 1.01 ms at tt, slow and fast. Attempt 3: a 1 pF MIM capacitor on the triode gate gave 0.90, 1.34 and 1.34 ms. Fix: a mirror ratio of 4 with the lighter PG line, which gives 0.35, 0.34 and 0.47 ms.
+   * - With the mirror ratio of 4 the tempco vertex moved to -95 C and tc_typical rose to 81 ppm/C.
+     - The triode drop doubled to about 47 mV, which changed the temperature law of I_U and so the slope of VBE.
+     - The output stage density ratio goes from 4 to 6. A ratio of 8 overshot the vertex to 133 C. tc_box is 5.3, 14.9 and 52 ppm/C at tt, slow and fast.
+   * - The gate current on NG is 8.7% of I_U at fast, above the 3% of the plan (gate_share, a stretch row).
+     - NG still carries about 850 um2 of gate, of which m1 and m2 are two thirds, and m2 doubled with the mirror ratio of 4.
+     - Open. Shorter NG devices would cut the gate area but widen the mismatch (0.82% of the mean over 50 samples now, against 0.7% in the plan). The row is pending.
