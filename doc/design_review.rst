@@ -269,3 +269,68 @@ The first cut was run at its own corners and at crossings, on the schematic. Eac
      - About 230 of the 285 lines of each DC, AC and noise deck were generated seeds.
      - The seeds moved into generated includes beside benches/seeds.py.
      - The decks tempco, line, psrr, noise and gate_share read benches/seeds.inc, and buffer_loop reads benches/buffer_loop_seeds.inc.
+
+Review of the bias and start-up rework
+--------------------------------------
+
+The rework changed the architecture of ennor_bias: a mirror ratio of 4 with a cascode on m2, a triode gate made of an NMOS diode and one NMOS step of density ratio 30 fed by a full I_U, a minimum-width triode device, and NG devices in 0.35 um fingers. It was reviewed from the specification, the plan and a description of the change. The review simulated its own rebuild of ennor_bias and ennor_start from that description, which reproduced the reported gate shares within about 1 percentage point, and calculated the rest by hand. The answers give the project's runs of the committed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by
+   * - 44
+     - Fast, 0 to 70 C. The NG gate current is 6.0 to 8.7% of I_U, so every NG sink runs short of its PG source and the four stages move VREF by about 8 n VT times that share, 15 to 24 mV. The fast tc may rest on terms that do not track the gate current, and ff devices with wcs passives could reach about 90 ppm/C.
+     - high
+     - Open. The crossings with wcs passives give 77.8 to 80.6 ppm/C at ff, within the 150 ppm/C limit but above the plan's 75 ppm/C. The gate share is pending.
+     - gate_share (stretch); tempco at the crossings
+   * - 45
+     - Fast, 70 C. The triode device draws 152 pA from the triode gate, 3.2 to 3.4% of its feed, which lowers the step by about 2.5 mV and I_U by 1 to 2%.
+     - low
+     - Open. A step of density ratio 15 with a shorter triode device cut the share to 2.2 to 2.5% but raised tc_box to 58 ppm/C at fast and 39 ppm/C at tt, so it was not taken. The share is pending with the NG share.
+     - gate_share (stretch), line vr
+   * - 46
+     - Fast. The divider draws 3.9% of the follower tail against the 1.3% budget, and the offset is -2.2 mV against 1 mV.
+     - medium
+     - Open, listed as pending. The offset enters VREF at half its size and is included in every tempco run.
+     - buffer_loop at fast and at the crossings
+   * - 47
+     - Fast, 70 C. The start-up draws about 0.85 nA after start, against the 0.5 nA budget, mostly the tunnelling pull-up and the detector stack's leakage.
+     - medium
+     - Open, listed as pending. bias_start prints 0.12, 0.024 and 0.85 nA at tt, slow and fast, and 0.58 nA at ff, 1.08 V, 70 C.
+     - bias_start (idd_na)
+   * - 48
+     - ff, 1.08 V, 70 C. The bias start-up at that crossing was not run and sits near the 0.5 ms budget.
+     - low
+     - Run: 0.47 ms at ff, 1.08 V, 70 C, and 0.31 to 0.47 ms at every crossing.
+     - bias_start at the crossings
+   * - 49
+     - Typical. Every PMOS source is 40 um2, under the plan's 60 um2 and 250 um2, so the mismatch may grow to 0.86% by hand.
+     - medium
+     - Run: 0.82% of the mean over 50 samples and 0.83% over 300, within the 1% limit and above the plan's 0.7%.
+     - mismatch (mismatch_sigma)
+   * - 50
+     - A sweep of the broken loop at nine corners found one crossing of unit return ratio, at 3.9 to 4.9 nA, and no high-current state. Without the start-up the bias starts from leakage at ff, 70 C, and stays dead at ss, 0 C.
+     - note
+     - The start-up is needed at slow and fires from the dead state at every corner.
+     - dead_start; dead_start at the crossings
+   * - 51
+     - The triode device runs at VDS of 48 to 66 mV against a saturation voltage of 0.19 to 0.24 V, about 0.26 of it at every corner.
+     - note
+     - None. The ratio is the same at every corner.
+     - tempco (tc_box)
+   * - 52
+     - At ss, 0 C, the main PMOS sources have 89 mV (3.8 VT), just under the 4 VT rule. At ff, 70 C, the cascode of the PG diode has 55 mV and leaves saturation.
+     - note
+     - None. Every main PMOS source sees the same VDS within a few mV, so the mirror ratio holds, and the cascode of the diode side carries no copy.
+     - tempco (headroom figures)
+   * - 53
+     - The description gave I_U as about 2 nA at fast, which disagrees with its 58 nA supply.
+     - note
+     - The description was wrong. The operating point at fast gives 4.0 nA in m1, and 4.3, 4.9 and 4.0 nA at tt, slow and fast.
+     - gate_share (operating point)
