@@ -19,11 +19,11 @@ OUTPUT = ROOT / 'build/gds/ennor.gds'
 STACKS = {
     'ennor_bias': [
         'xp3 xp4 xp3c xp4c',
-        'xp5 xp5c xq1f xq1c xq2f xq2c xpb | xmb',
-        'xm1a xm1b xm1c xm1d xm1e xm2a xm2b xm2c xm2d xm2e',
-        'xq1ta xq1tb xq1tc xq1td xq1te xq2ta xq2tb xq2tc xq2td xq2te xnba xnbb xnbc xnbd xnbe',
-        'xq1s xq2s',
-        'xq1i xq1d xq2i xq2d xmra xmrb',
+        'xp5 xp5c xqf xqfc xpb',
+        'xm1a xm1b xm2',
+        'xmr xmd xnb',
+        'xqt xqd xm2c',
+        'xqi xqs',
     ],
     'ennor_start': [
         'xdb xdd1 xdd2 xpu | xda1 xda2 xdc xpd xipg xipc xinj | xkick~',
@@ -33,7 +33,7 @@ STACKS = {
         'xq1 xq2 xq3 xq4',
     ],
     'ennor_buffer': [
-        'xtail1 xtail2 xtail3 xtail4 xtail5',
+        'xtail',
         'dummy xinp1 xinn1 xinp2 xinn2 xinp3 xinn3 xinp4 xinn4 xinp5 xinn5 xinp6 xinn6 xinp7 xinn7 xinp8 xinn8 dummy',
         'xmd xmo | xcc',
     ],
@@ -43,10 +43,10 @@ STACKS = {
     ],
     'ennor_ptat_p': [
         'dummy xdi/2 xin xdi/2 dummy',
-        'xpt xptc | xnsa xnsb xnsc xnsd xnse',
+        'xpt xptc | xnsa xnsb',
     ],
     'ennor_ptat_n': [
-        'xnta xntb xntc xntd xnte',
+        'xnt',
         'dummy xin/2 xdi xin/2 dummy | xic',
         'xpf xpfc',
     ],
@@ -69,7 +69,7 @@ METAL = [None, (8, 0), (10, 0), (30, 0), (50, 0)]
 VIA = [None, (19, 0), (29, 0), (49, 0)]
 LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
 TRUNK_PITCH = 0.5
-TRUNK_WIDTH = 0.24
+TRUNK_WIDTH = 0.29
 BUS_PITCH = 0.5
 BUS_WIDTH = 0.24
 CHANNEL_GAP = 1.0
