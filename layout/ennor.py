@@ -14,8 +14,9 @@ OUTPUT = ROOT / 'build/gds/ennor.gds'
 # arrangement
 # every block is one or more stacks of single-finger units, listed from the bottom up.
 # "name" places every finger of a device, "name/2" half of them, "dummy" a tied-off
-# copy of the next finger, "|" starts a new group (its own well or tie) and "~" turns
-# a capacitor over, with its top plate on the right
+# copy of the next finger, "|" starts a new group (its own well or tie), "~" turns a
+# capacitor over, with its top plate on the right, and "q1+q2" sets bipolars of the same
+# nets side by side in one row
 STACKS = {
     'ennor_bias': [
         'xp3 xp4 xp3c xp4c',
@@ -30,7 +31,7 @@ STACKS = {
     ],
     'ennor_ctat': [
         'xpq xpqc',
-        'xq1 xq2 xq3 xq4',
+        'xq1+xq2+xq3+xq4',
     ],
     'ennor_buffer': [
         'xtail',
@@ -229,18 +230,21 @@ def tie_unit(layout, kind, net, width):
     return unit
 
 
-def npn_unit(layout, nets):
+def npn_unit(layout, nets, count):
     collector, base, emitter = nets[:3]
     cell = layout.kit_cell('npn13G2')
+    last = 3.35 + 6.7 * (count - 1)
 
     def draw(x, y):
-        layout.place(cell, x + 3.35, y + 3.33)
+        for number in range(count):
+            layout.place(cell, x + 3.35 + 6.7 * number, y + 3.33)
 
-    unit = Unit('npn', 'VSS', 6.7, 0.0, 7.11, draw)
-    # base and collector bars leave to the left, the emitter's metal1 to the right
-    unit.terminals = [('left', collector, 3.33 + 1.01, 3.35 - 0.9, 0.24),
-                      ('left', base, 3.33 - 1.26, 3.35 - 0.95, 0.24),
-                      ('right', emitter, 3.33 - 0.13, 3.35 + 0.3, 0.26)]
+    unit = Unit('npn', 'VSS', 6.7 * count, 0.0, 7.11, draw)
+    # base and collector bars leave to the left, the emitters' metal1 to the right, each
+    # wire running through the whole row
+    unit.terminals = [('left', collector, 3.33 + 1.01, last + 0.9, 0.24),
+                      ('left', base, 3.33 - 1.26, last + 0.95, 0.24),
+                      ('right', emitter, 3.33 - 0.13, 3.35 - 0.3, 0.26)]
     return unit
 
 
@@ -283,6 +287,14 @@ def build_stack(layout, tokens, devices, left):
         if token == '|':
             groups.append([])
             continue
+        if '+' in token:
+            names = token.split('+')
+            if any(devices[name]['nets'] != devices[names[0]]['nets'] for name in names):
+                sys.exit(f'{token}: a row of bipolars must share its nets')
+            for name in names:
+                left[name] -= 1
+            groups[-1].append(npn_unit(layout, devices[names[0]]['nets'], len(names)))
+            continue
         mirrored = token.endswith('~')
         name, _, parts = token.rstrip('~').partition('/')
         parts = int(parts or 1)
@@ -295,7 +307,7 @@ def build_stack(layout, tokens, devices, left):
         count = min(-(-fingers // parts), left[name])
         left[name] -= count
         if device['model'] == 'npn13G2':
-            groups[-1] += [npn_unit(layout, nets)] * count
+            groups[-1] += [npn_unit(layout, nets, 1)] * count
         elif device['model'] == 'cap_cmim':
             groups[-1] += [mim_unit(layout, values['w'], nets, mirrored)] * count
         else:
