@@ -70,6 +70,8 @@ METAL = [None, (8, 0), (10, 0), (30, 0), (50, 0)]
 VIA = [None, (19, 0), (29, 0), (49, 0)]
 LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
 TRUNK_PITCH = 0.5
+# trunks are as wide as the via pads, because two close vias on a narrower trunk leave a
+# notch under the Metal2 space
 TRUNK_WIDTH = 0.29
 BUS_PITCH = 0.5
 BUS_WIDTH = 0.24

@@ -64,7 +64,17 @@ dead_start and startup_slow_ramp are errors when their supply is not what the be
 
 The reference is drawn by `layout/ennor.py` into `build/gds/ennor.gds`, with `make layout`. The script reads every device, its nets and its w, l and ng from `cells/*.spice`, so the drawing follows the circuit without edits. It holds only the arrangement: for each block, its stacks of units from the bottom up (`STACKS`), and the order of the blocks in three tiers (`TIERS`).
 
-Every MOS device is drawn as single-finger PCells of the kit (library SG13_dev), one above the other. A token `xdi/2` places half of a device's fingers, so a pair can be interdigitated, and `|` starts a new group. A group of PMOS fingers shares one n-well, tied to the bulk net of its first finger, and every group gets a substrate or well tie at its foot and another after about every 12 um of height. The npn13G2 is the kit's own cell from `sg13g2_pr.gds`, and the MIM capacitors come from the cmim PCell.
+Every MOS device is drawn as single-finger PCells of the kit (library SG13_dev), one above the other. A token `xdi/2` places half of a device's fingers, so a pair can be interdigitated, `dummy` adds a copy of the nearest finger with every terminal on its bulk, and `|` starts a new group. A group of PMOS fingers shares one n-well, tied to the bulk net of its first finger, and every group gets a substrate or well tie at its foot and another after about every 12 um of height. The npn13G2 is the kit's own cell from `sg13g2_pr.gds`, and a token such as `xq1+xq2` sets transistors with the same nets side by side in one row, with their collector, base and emitter wires running through it. The MIM capacitors come from the cmim PCell, and `~` turns one over.
+
+The blocks that need matching are arranged as follows.
+
+| Block | Arrangement |
+|---|---|
+| `ennor_ptat_p` | the ten diode fingers in two halves around the input finger, a dummy at each end, all in one n-well at `s` |
+| `ennor_ptat_n` | the six input fingers in two halves around the diode finger, a dummy at each end |
+| `ennor_buffer` | the segments of the two inputs alternating, `xinp1 xinn1` up to `xinp8 xinn8`, a dummy at each end |
+| `ennor_divider` | common centroid, two upper segments, the four lower ones, then the other two upper ones, each group in its own n-well |
+| `ennor_ctat` | the four npn13G2 in one row |
 
 The wiring is one scheme throughout:
 
