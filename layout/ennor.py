@@ -21,22 +21,19 @@ STACKS = {
     'ennor_bias': [
         'xp3 xp4 xp3c xp4c',
         'xp5 xp5c xqf xqfc xpb',
-        'xm1a xm1b xm2',
-        'xmr xmd xnb',
-        'xqt xqd xm2c',
-        'xqi xqs',
+        'xm1a xm1b xm2 xmr xmd xnb xqt xqd xm2c',
+        'xqi',
+        'xqs',
     ],
     'ennor_start': [
         'xdb xdd1 xdd2 xpu | xda1 xda2 xdc xpd xipg xipc xinj | xkick~',
     ],
     'ennor_ctat': [
-        'xpq xpqc',
-        'xq1+xq2+xq3+xq4',
+        'xpq xpqc | xq1+xq2+xq3+xq4',
     ],
     'ennor_buffer': [
-        'xtail',
         'dummy xinp1 xinn1 xinp2 xinn2 xinp3 xinn3 xinp4 xinn4 xinp5 xinn5 xinp6 xinn6 xinp7 xinn7 xinp8 xinn8 dummy',
-        'xmd xmo | xcc',
+        'xtail | xmd xmo | xcc',
     ],
     # halves in common centroid, the upper one split over two wells
     'ennor_divider': [
@@ -47,14 +44,13 @@ STACKS = {
         'xpt xptc | xnsa xnsb',
     ],
     'ennor_ptat_n': [
-        'xnt',
-        'dummy xin/2 xdi xin/2 dummy | xic',
+        'xnt | dummy xin/2 xdi xin/2 dummy | xic',
         'xpf xpfc',
     ],
 }
 TIERS = [
-    ['xbias'],
-    ['xstart', 'xctat', 'xbuf', 'xdiv', 'xs1'],
+    ['xbias', 'xstart'],
+    ['xctat', 'xbuf', 'xdiv', 'xs1'],
     ['xs2', 'xs3', 'xs4'],
 ]
 
