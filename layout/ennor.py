@@ -14,28 +14,26 @@ OUTPUT = ROOT / 'build/gds/ennor.gds'
 # arrangement
 # every block is one or more stacks of single-finger units, listed from the bottom up.
 # "name" places every finger of a device, "name/2" half of them, "dummy" a tied-off
-# copy of the next finger, "|" starts a new group (its own well or tie) and "~" turns
-# a capacitor over, with its top plate on the right
+# copy of the next finger, "|" starts a new group (its own well or tie), "~" turns a
+# capacitor over, with its top plate on the right, and "q1+q2" sets bipolars of the same
+# nets side by side in one row
 STACKS = {
     'ennor_bias': [
         'xp3 xp4 xp3c xp4c',
-        'xp5 xp5c xq1f xq1c xq2f xq2c xpb | xmb',
-        'xm1a xm1b xm1c xm1d xm1e xm2a xm2b xm2c xm2d xm2e',
-        'xq1ta xq1tb xq1tc xq1td xq1te xq2ta xq2tb xq2tc xq2td xq2te xnba xnbb xnbc xnbd xnbe',
-        'xq1s xq2s',
-        'xq1i xq1d xq2i xq2d xmra xmrb',
+        'xp5 xp5c xqf xqfc xpb',
+        'xm1a xm1b xm2 xmr xmd xnb xqt xqd xm2c',
+        'xqi',
+        'xqs',
     ],
     'ennor_start': [
         'xdb xdd1 xdd2 xpu | xda1 xda2 xdc xpd xipg xipc xinj | xkick~',
     ],
     'ennor_ctat': [
-        'xpq xpqc',
-        'xq1 xq2 xq3 xq4',
+        'xpq xpqc | xq1+xq2+xq3+xq4',
     ],
     'ennor_buffer': [
-        'xtail1 xtail2 xtail3 xtail4 xtail5',
         'dummy xinp1 xinn1 xinp2 xinn2 xinp3 xinn3 xinp4 xinn4 xinp5 xinn5 xinp6 xinn6 xinp7 xinn7 xinp8 xinn8 dummy',
-        'xmd xmo | xcc',
+        'xtail | xmd xmo | xcc',
     ],
     # halves in common centroid, the upper one split over two wells
     'ennor_divider': [
@@ -43,17 +41,16 @@ STACKS = {
     ],
     'ennor_ptat_p': [
         'dummy xdi/2 xin xdi/2 dummy',
-        'xpt xptc | xnsa xnsb xnsc xnsd xnse',
+        'xpt xptc | xnsa xnsb',
     ],
     'ennor_ptat_n': [
-        'xnta xntb xntc xntd xnte',
-        'dummy xin/2 xdi xin/2 dummy | xic',
+        'xnt | dummy xin/2 xdi xin/2 dummy | xic',
         'xpf xpfc',
     ],
 }
 TIERS = [
-    ['xbias'],
-    ['xstart', 'xctat', 'xbuf', 'xdiv', 'xs1'],
+    ['xbias', 'xstart'],
+    ['xctat', 'xbuf', 'xdiv', 'xs1'],
     ['xs2', 'xs3', 'xs4'],
 ]
 
@@ -69,7 +66,9 @@ METAL = [None, (8, 0), (10, 0), (30, 0), (50, 0)]
 VIA = [None, (19, 0), (29, 0), (49, 0)]
 LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
 TRUNK_PITCH = 0.5
-TRUNK_WIDTH = 0.24
+# trunks are as wide as the via pads, because two close vias on a narrower trunk leave a
+# notch under the Metal2 space
+TRUNK_WIDTH = 0.29
 BUS_PITCH = 0.5
 BUS_WIDTH = 0.24
 CHANNEL_GAP = 1.0
@@ -229,18 +228,21 @@ def tie_unit(layout, kind, net, width):
     return unit
 
 
-def npn_unit(layout, nets):
+def npn_unit(layout, nets, count):
     collector, base, emitter = nets[:3]
     cell = layout.kit_cell('npn13G2')
+    last = 3.35 + 6.7 * (count - 1)
 
     def draw(x, y):
-        layout.place(cell, x + 3.35, y + 3.33)
+        for number in range(count):
+            layout.place(cell, x + 3.35 + 6.7 * number, y + 3.33)
 
-    unit = Unit('npn', 'VSS', 6.7, 0.0, 7.11, draw)
-    # base and collector bars leave to the left, the emitter's metal1 to the right
-    unit.terminals = [('left', collector, 3.33 + 1.01, 3.35 - 0.9, 0.24),
-                      ('left', base, 3.33 - 1.26, 3.35 - 0.95, 0.24),
-                      ('right', emitter, 3.33 - 0.13, 3.35 + 0.3, 0.26)]
+    unit = Unit('npn', 'VSS', 6.7 * count, 0.0, 7.11, draw)
+    # base and collector bars leave to the left, the emitters' metal1 to the right, each
+    # wire running through the whole row
+    unit.terminals = [('left', collector, 3.33 + 1.01, last + 0.9, 0.24),
+                      ('left', base, 3.33 - 1.26, last + 0.95, 0.24),
+                      ('right', emitter, 3.33 - 0.13, 3.35 - 0.3, 0.26)]
     return unit
 
 
@@ -283,6 +285,14 @@ def build_stack(layout, tokens, devices, left):
         if token == '|':
             groups.append([])
             continue
+        if '+' in token:
+            names = token.split('+')
+            if any(devices[name]['nets'] != devices[names[0]]['nets'] for name in names):
+                sys.exit(f'{token}: a row of bipolars must share its nets')
+            for name in names:
+                left[name] -= 1
+            groups[-1].append(npn_unit(layout, devices[names[0]]['nets'], len(names)))
+            continue
         mirrored = token.endswith('~')
         name, _, parts = token.rstrip('~').partition('/')
         parts = int(parts or 1)
@@ -295,7 +305,7 @@ def build_stack(layout, tokens, devices, left):
         count = min(-(-fingers // parts), left[name])
         left[name] -= count
         if device['model'] == 'npn13G2':
-            groups[-1] += [npn_unit(layout, nets)] * count
+            groups[-1] += [npn_unit(layout, nets, 1)] * count
         elif device['model'] == 'cap_cmim':
             groups[-1] += [mim_unit(layout, values['w'], nets, mirrored)] * count
         else:
