@@ -1,10 +1,18 @@
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ['PDK_ROOT']) / 'ihp-sg13g2'
 sys.path += [str(KIT / 'libs.tech/klayout/python'), str(KIT / 'libs.tech/klayout/python/pycell4klayout-api/source/python')]
+# the kit's pcell library writes its preprocessed modules under fixed names in the
+# temporary folder and deletes them, so two builds at once remove each other's files.
+# every build gets a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix='ennor_layout_')
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
@@ -59,6 +67,11 @@ TIERS = [
 # couples about as much to TOP as to VSS, so the divider ratio holds for fast steps
 LAST_NETS = ['TOP', 'MID', 'VSS']
 GUARDS = {'MID': 'TOP'}
+
+# the start-up node and the injector gate go first, away from the detector output that
+# swings against both. 22 fF from the start-up node to the detector output held a restart
+# at slow past 2 ms
+FIRST_NETS = ['xstart.su', 'xstart.g']
 
 # layers and rules (um)
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -360,7 +373,11 @@ def choose_sides(groups):
 
 
 def order(nets):
-    return sorted(nets, key=lambda net: (LAST_NETS.index(net) if net in LAST_NETS else -1, net))
+    def rank(net):
+        if net in FIRST_NETS:
+            return (-2, FIRST_NETS.index(net), net)
+        return (LAST_NETS.index(net) if net in LAST_NETS else -1, 0, net)
+    return sorted(nets, key=rank)
 
 
 def main():
