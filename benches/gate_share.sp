@@ -1,11 +1,21 @@
 ENNOR gate current on each bias line against the current that sets the line
 
-.include cells/ennor.spice
-.include benches/seeds.inc
+.include benches/gate_share_seeds.inc
 
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup sup vcc 1k
-xdut vcc 0 out ennor
+
+* the blocks of the top level, placed here so that the devices keep their names on
+* every netlist. benches/seeds.py refuses a placement that differs from cells/ennor.spice
+xbias vcc 0 pg pc ng ennor_bias
+xstart vcc 0 pg pc ng ennor_start
+xctat vcc 0 pg pc vbe ennor_ctat
+xbuf vcc 0 ng vbe top top ennor_buffer
+xdiv top mid 0 ennor_divider
+xs1 vcc 0 pg pc ng mid o1 ennor_ptat_p
+xs2 vcc 0 pg pc ng o1 o2 ennor_ptat_p
+xs3 vcc 0 pg pc ng o2 o3 ennor_ptat_p
+xs4 vcc 0 pg pc ng o3 out ennor_ptat_n k=2
 
 * load: 2 pF and one comparator input gate
 cload out 0 2p
@@ -13,10 +23,10 @@ xcmp 0 out 0 0 sg13_lv_nmos w=2u l=1u
 
 .control
 * the device whose drain current sets each line
-set feed_ng = n.xdut.xbias.xm1a.nsg13_lv_nmos
-set feed_pg = n.xdut.xbias.xp3.nsg13_lv_pmos
-set feed_pc = n.xdut.xbias.xpb.nsg13_lv_pmos
-set feed_vr = n.xdut.xbias.xqf.nsg13_lv_pmos
+set feed_ng = n.xbias.xm1a.nsg13_lv_nmos
+set feed_pg = n.xbias.xp3.nsg13_lv_pmos
+set feed_pc = n.xbias.xpb.nsg13_lv_pmos
+set feed_vr = n.xbias.xqf.nsg13_lv_pmos
 
 * seed the operating point from a settled ramp at this corner
 tran 2u 3m uic

@@ -10,8 +10,11 @@ MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 # the reference decks name their supply node vcc and their output out
 TOP_INSTANCE = ("xdut", TOP, ["vcc", "0", "out"])
 
-# gate lines read by gate_share, as the decks name them
-GATE_LINES = {"ng": "xdut.ng", "pg": "xdut.pg", "pc": "xdut.pc", "vr": "xdut.xbias.vr"}
+# gate lines read by gate_share, as its deck names them
+GATE_LINES = {"ng": "ng", "pg": "pg", "pc": "pc", "vr": "xbias.vr"}
+
+# the top level's ports as the decks that place its blocks name them
+TOP_NETS = {"vdd": "vcc", "vss": "0", "vref": "out"}
 
 
 def joined_lines(path):
@@ -128,10 +131,43 @@ def include(nets, extra, source):
     return "\n".join(lines) + "\n"
 
 
+def placement(words):
+    local, child = device_nets(words)
+    values = sorted(word.lower() for word in words[1:] if "=" in word)
+    return words[0].lower(), child, local, values
+
+
+def check_placement(deck, cells):
+    """The blocks of a deck must sit as they do in the top level."""
+    top = []
+    for words in cells[TOP]["devices"]:
+        name, child, local, values = placement(words)
+        if child in cells:
+            top.append((name, child, [TOP_NETS.get(net, net) for net in local], values))
+    own = []
+    for line in joined_lines(deck)[1:]:
+        words = line.split()
+        if words[0].lower() == ".control":
+            break
+        if not words[0].startswith(".") and device_nets(words)[1] in cells:
+            own.append(placement(words))
+    if own != top:
+        raise SystemExit(f"seeds: {deck.name} does not place the blocks as cells/{TOP}.spice does")
+
+
 def generate(root):
     cells = read_cells(root / "cells")
+    nets, _ = nets_of(cells, [TOP_INSTANCE], ["vcc", "out"])
 
-    nets, gates = nets_of(cells, [TOP_INSTANCE], ["vcc", "out"])
+    # buffer_loop places some blocks at its own top level
+    own, instances = deck_instances(root / "benches" / "buffer_loop.sp", cells)
+    loop_nets, _ = nets_of(cells, instances, own)
+
+    # gate_share places every block, so that device names hold on any netlist
+    deck = root / "benches" / "gate_share.sp"
+    check_placement(deck, cells)
+    own, instances = deck_instances(deck, cells)
+    share_nets, gates = nets_of(cells, instances, own)
     extra = []
     for line, net in GATE_LINES.items():
         devices = [device for gate, device in gates if gate == net]
@@ -139,12 +175,10 @@ def generate(root):
             raise SystemExit(f"seeds: no MOS gate on {net}")
         extra += word_list(f"gates_{line}", devices, 3)
 
-    # buffer_loop places the blocks at its own top level
-    own, instances = deck_instances(root / "benches" / "buffer_loop.sp", cells)
-    loop_nets, _ = nets_of(cells, instances, own)
     return {
-        root / "benches" / "seeds.inc": include(nets, extra, "cells/"),
+        root / "benches" / "seeds.inc": include(nets, [], "cells/"),
         root / "benches" / "buffer_loop_seeds.inc": include(loop_nets, [], "cells/ and benches/buffer_loop.sp"),
+        root / "benches" / "gate_share_seeds.inc": include(share_nets, extra, "cells/ and benches/gate_share.sp"),
     }
 
 

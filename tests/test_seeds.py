@@ -43,12 +43,32 @@ def test_seed_nets_follow_hierarchy():
 
 
 def test_gates_mapped_through_ports():
+    lists = word_lists(seeds.generate(CASE)[CASE / "benches" / "gate_share_seeds.inc"])
+    assert lists["gates_ng"] == ["n.xbias.xm1.nsg13_lv_nmos", "n.xa.xn.nsg13_lv_nmos"]
+    assert lists["gates_pg"] == ["n.xbias.xp3.nsg13_lv_pmos"]
+    assert lists["gates_pc"] == ["n.xbias.xp3c.nsg13_lv_pmos", "n.xbias.xpb.nsg13_lv_pmos",
+                                 "n.xbias.xq.nsg13_lv_pmos"]
+    assert lists["gates_vr"] == ["n.xbias.xmr.nsg13_lv_nmos"]
+
+
+def test_top_level_include_has_no_gate_lists():
     lists = word_lists(seeds.generate(CASE)[CASE / "benches" / "seeds.inc"])
-    assert lists["gates_ng"] == ["n.xdut.xbias.xm1.nsg13_lv_nmos", "n.xdut.xa.xn.nsg13_lv_nmos"]
-    assert lists["gates_pg"] == ["n.xdut.xbias.xp3.nsg13_lv_pmos"]
-    assert lists["gates_pc"] == ["n.xdut.xbias.xp3c.nsg13_lv_pmos", "n.xdut.xbias.xpb.nsg13_lv_pmos",
-                                 "n.xdut.xbias.xq.nsg13_lv_pmos"]
-    assert lists["gates_vr"] == ["n.xdut.xbias.xmr.nsg13_lv_nmos"]
+    assert sorted(lists) == ["seed_nets"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xa vcc 0 ng out leaf", "xa vcc 0 pg out leaf"),
+    ("xa vcc 0 ng out leaf\n", ""),
+    ("xbias vcc 0 pg pc ng ennor_bias", "xbias vcc 0 pg pc ng ennor_bias k=2"),
+])
+def test_gate_share_placement_must_match_top(old, new, tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    path = tmp_path / "case" / "benches" / "gate_share.sp"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SystemExit, match="does not place the blocks"):
+        seeds.generate(tmp_path / "case")
 
 
 def test_deck_nets_stop_at_control_block():
@@ -73,7 +93,7 @@ def broken_case(tmp_path, cell, old, new):
 
 
 @pytest.mark.parametrize("cell, old, new, message", [
-    ("ennor_bias", "xmr x vr VSS", "xmr x x VSS", "xdut.xbias.vr"),
+    ("ennor_bias", "xmr x vr VSS", "xmr x x VSS", "xbias.vr"),
     ("ennor", "xa VDD VSS NG VREF leaf", "xa VDD VSS NG leaf", "ports"),
     ("ennor", ".subckt ennor VDD", ".subckt other VDD", "no subcircuit ennor"),
     ("leaf", "xp OUT OUT VDD VDD", "mp OUT OUT VDD VDD", "no kind"),
