@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: typical
 
-typical:
+typical: layout
 	$(SIGNOFF) sim signoff/ennor.toml power_up --corner tt
 	$(SIGNOFF) sim signoff/ennor.toml tempco --corner tt
 

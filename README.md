@@ -1,12 +1,12 @@
 # ENNOR
 
-ENNOR is a resistorless sub-bandgap voltage reference for the always-on domain of a wearable sensor chip in IHP SG13G2. It delivers about 0.56 V from a 1.08 to 1.32 V supply over 0 to 70 C, into the 2 pF input of a wake-up comparator and a battery monitor, and draws about 65 nA at typical. Every figure is untrimmed.
+ENNOR is a resistorless sub-bandgap voltage reference for the always-on domain of a wearable sensor chip in IHP SG13G2. It delivers about 0.56 V from a 1.08 to 1.32 V supply over 0 to 70 C, into the 2 pF input of a wake-up comparator and a battery monitor, and draws about 56 nA at typical. Every figure is untrimmed.
 
 The output is half the base-emitter voltage of four parallel npn13G2 devices plus four subthreshold source-coupled-pair steps:
 
     VREF = VBE/2 + sum(k = 1..4) n_k VT ln(D_k)
 
-A five-transistor OTA follower copies VBE to TOP, so that the divider current does not load the bipolar. Two matched diode-connected PMOS devices in series halve TOP to MID. Three PMOS pairs with a density ratio of 10 and one NMOS pair with a ratio of 8 add the PTAT voltage that cancels the slope of VBE/2. A nanoamp current reference, whose resistor is a deep-triode NMOS, biases every block through the PMOS lines PG and PC and the NMOS line NG, and has its own start-up.
+A five-transistor OTA follower copies VBE to TOP, so that the divider current does not load the bipolar. Two matched diode-connected PMOS devices in series halve TOP to MID. Three PMOS pairs with a density ratio of 10 and one NMOS pair with a ratio of 6 add the PTAT voltage that cancels the slope of VBE/2. A nanoamp current reference, whose resistor is a deep-triode NMOS with a gate that tracks the NMOS threshold, biases every block through the PMOS lines PG and PC and the NMOS line NG, and has its own start-up.
 
 ## Block diagram
 
@@ -38,39 +38,51 @@ A five-transistor OTA follower copies VBE to TOP, so that the divider current do
 | ennor_divider | two matched diode-connected PMOS, each in its own well | TOP MID VSS |
 | ennor_ptat_p | PMOS source-coupled pair, tail 2 I_P | VDD VSS PG PC NG IN OUT |
 | ennor_ptat_n | NMOS source-coupled pair with a cascoded input, tail 2k I_P | VDD VSS PG PC NG IN OUT |
-| ennor | the reference, with estimated wire loads on every net | VDD VSS VREF |
+| ennor | the reference | VDD VSS VREF |
 
 ## Results
 
-The figures below come from one `signoff run signoff/ennor.toml` of the schematic with estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). Nothing is drawn or extracted yet, although the specification sets tc_box, line_regulation and psrr_100hz on the extracted netlist. The bench column names the deck in `benches/` that made each figure.
+The schematic figures come from `signoff sim signoff/ennor.toml BENCH --corner CORNER --schematic`, one run for each bench and corner, and the mismatch figure from the same command with `--samples 50`. The extracted figures come from `signoff run signoff/ennor.toml`, which simulates the extracted top level wherever a bench places it (the rows marked "blocks" place single blocks and are schematic runs in both columns), and the drawn rows from `signoff run signoff/ennor_layout.toml`. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives at wcs) and fast (ff, 1.32 V, 70 C, passives at bcs). Each cell gives tt / slow / fast.
 
-| Row | Bench | tt | slow | fast | Limit | Status |
-|---|---|---|---|---|---|---|
-| vref_typical | power_up | 0.566 V | | | 0.52 to 0.60 V | met |
-| vref_corners | power_up | 0.566 V | 0.566 V | 0.561 V | 0.50 to 0.62 V | met |
-| supply_current | power_up | 65.3 nA | | | at most 200 nA | met |
-| startup | power_up | 1.44 ms | 0.90 ms | 1.40 ms | at most 2 ms | met |
-| tc_box | tempco | 11.1 ppm/C | 55.2 ppm/C | 184 ppm/C | at most 150 ppm/C | pending at fast |
-| mismatch_sigma | mismatch, 50 samples | 0.34% | | | at most 1% | met |
-| line_regulation | line | 0.79 %/V | 0.90 %/V | 2.28 %/V | at most 1 %/V | pending at fast |
-| psrr_100hz | psrr | | 43.9 dB at 0 C, 43.0 dB at 70 C | | at least 35 dB | met |
-| buffer_phase_margin | buffer_loop | 73.6 deg | 72.2 deg | 81.4 deg | at least 60 deg | met |
-| bias_startup | bias_start | 3.78 ms | 2.63 ms | 5.24 ms | at most 1 ms | pending |
-| model_tracking | model | | | | at most 2 mV | pending, no bench |
-| restart_steady | restart | 0.37 ms | 1.82 ms | 1.76 ms | at most 2 ms | met |
-| restart_brown_out | brown_out | 0.15 ms | 0.15 ms | 0.22 ms | at most 2 ms | met |
-| tc_typical (stretch) | tempco | 11.1 ppm/C | | | at most 60 ppm/C | met |
-| noise_0p1_10hz (stretch) | noise | 38.7 uVrms | | | at most 50 uVrms | met |
+| Row | Bench | Schematic | Extracted | Limit | Status |
+|---|---|---|---|---|---|
+| vref_typical | power_up | 0.558 V | 0.558 V | 0.52 to 0.60 V | met |
+| vref_corners | power_up | 0.558 / 0.572 / 0.550 V | 0.558 / 0.572 / 0.550 V | 0.50 to 0.62 V | met |
+| supply_current | power_up | 55.5 nA | 55.6 nA | at most 200 nA | met |
+| startup | power_up | 0.39 / 0.45 / 0.45 ms | 0.45 / 0.54 / 0.52 ms | at most 2 ms | met |
+| tc_box, tc_box_drawn | tempco | 5.5 / 14.6 / 52.0 ppm/C | 5.3 / 14.6 / 50.4 ppm/C | at most 150 ppm/C | met |
+| mismatch_sigma | mismatch, 50 samples | 0.82% | 0.83% | at most 1% | met |
+| line_regulation, line_regulation_drawn | line | 0.28 / 0.29 / 0.47 %/V | 0.27 / 0.29 / 0.41 %/V | at most 1 %/V | met |
+| psrr_100hz, psrr_100hz_drawn | psrr, slow | 53.9 dB at 0 C, 53.1 dB at 70 C | 54.8 dB at 0 C, 54.6 dB at 70 C | at least 35 dB | met |
+| buffer_phase_margin | buffer_loop (blocks) | 76.9 / 77.2 / 78.6 deg | same run | at least 60 deg | met |
+| bias_startup | bias_start (blocks) | 0.35 / 0.34 / 0.47 ms | same run | at most 1 ms | met |
+| model_tracking, model_tracking_drawn | model | | | at most 2 mV | pending, no model |
+| dead_start | dead_start | 0.40 / 0.47 / 0.47 ms | 0.45 / 0.56 / 0.54 ms | at most 2 ms | met |
+| startup_slow_ramp | startup_slow_ramp | 0.78 / 0.40 / 0 ms | 0 / 0.09 / 0 ms | at most 2 ms | met |
+| restart_steady | restart | 0.40 / 0.78 / 0.33 ms | 0.49 / 1.00 / 0.52 ms | at most 2 ms | met |
+| restart_brown_out | brown_out | 0.16 / 0.16 / 0.13 ms | 0.26 / 0.28 / 0.10 ms | at most 2 ms | met |
+| restart_fast_low_supply | restart, fast at 1.08 V | 0.44 ms | 0.49 ms | at most 2 ms | met |
+| tc_typical (stretch) | tempco | 5.5 ppm/C | 5.3 ppm/C | at most 60 ppm/C | met |
+| noise_0p1_10hz (stretch) | noise | 81.2 uVrms | 81.3 uVrms | at most 50 uVrms | missed |
+| vref_peak (stretch) | power_up | 0.558 / 0.578 / 0.550 V | 0.558 / 0.578 / 0.550 V | at most 0.65 V | met |
+| gate_share (stretch) | gate_share (blocks) | 2.7 / 0.9 / 8.7% | same run | at most 3% | missed at fast |
+| gate_share_fast_low_supply (stretch) | gate_share (blocks), fast at 1.08 V | 8.7% | same run | at most 3% | missed |
 
-restart_steady and restart_brown_out are the project's own rows. At fast the unit current settles near 2 nA, because the gate current of the devices on NG is of the order of I_U at ff and 70 C; this sets the misses at fast. `signoff/pending` gives each open row with its reason.
+The rows from dead_start on are the project's own. The start-up times count to VREF within 1% of its final value: dead_start from the dead state with the supply steady, startup_slow_ramp from the end of a 1 ms ramp, and the restart rows from the release of NG or the return of the supply. A 300-sample mismatch run and the crossings of the corners are in `doc/crossings.rst`. `signoff/pending` gives each open row with its reason.
+
+## Layout
+
+![Drawn reference](doc/ennor_layout.png)
+
+`layout/ennor.py` draws the reference from the kit's PCells and its npn13G2 cell into `build/gds/ennor.gds` (`make layout`). The drawing is 341 um by 138 um, 0.047 mm2, and passes the kit's DRC deck with no errors and LVS against `cells/`. `layout/rules.py` measures the latch-up tie distance and the wide-metal spacing rules on it (`make rules`). The extraction finds 2.45 pF of wiring in all. MID sees 51 fF to TOP and 47 fF to VSS from its wiring, which TOP guards, and under 0.1 fF to VDD. The n-well of the lower divider half sits at MID, and its junction capacitance to the substrate is not in the extracted netlist.
 
 ## Using the project
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy and pytest runs the measurements and their tests. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy and pytest runs the measurements and their tests, and its klayout module draws the layout. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
-    make          # the whole reference at typical: VREF, supply current, temperature coefficient
-    make check    # the tests, then signoff run on each configuration in signoff/, then the pending list
+    make          # the layout, then the extracted reference at typical: VREF, supply current, temperature coefficient
+    make check    # the tests, the layout and its rule measurement, signoff run on each configuration in signoff/, the pending list
 
-`.ci/run` installs what the project uses and runs `make check`. `DEVELOPERS.md` describes the benches and the measurements, `doc/design_review.rst` the reviews of the plan, of the first cut and of the start-up change, and `doc/failures.rst` the design failures met on the way.
+`.ci/run` installs what the project uses and runs `make check`. `DEVELOPERS.md` describes the benches and the measurements, `doc/design_review.rst` the reviews of the plan, of the first cut, of the start-up change and of the bias rework, `doc/crossings.rst` the crossing runs, and `doc/failures.rst` the design failures met on the way.
