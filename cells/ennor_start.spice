@@ -30,8 +30,8 @@ xipc PC g inj VSS sg13_lv_nmos w=0.15u l=2u
 xinj inj g NG VSS sg13_lv_nmos w=0.15u l=2u
 
 * pull-down
-* about 0.6 I_U, which holds su near VSS against the 0.4 nA pull-up at ff 70 C where I_U
-* is only about 2 nA. 9 um2 of gate, because every um2 on NG leaks there
+* about 0.6 I_U, 2.5 nA at ff 70 C, which holds su near VSS against the 0.4 nA pull-up
+* there. 9 um2 of gate, because every um2 on NG leaks at ff 70 C
 xpd su NG VSS VSS sg13_lv_nmos w=0.15u l=60u
 
 .ends ennor_start
