@@ -82,3 +82,9 @@ Each failure met while the first cut was designed, with its cause and the fix th
    * - The gate current on NG is 8.7% of I_U at fast, above the 3% of the plan (gate_share, a stretch row).
      - NG still carries about 850 um2 of gate, of which m1 and m2 are two thirds, and m2 doubled with the mirror ratio of 4.
      - Open. Shorter NG devices would cut the gate area but widen the mismatch (0.82% of the mean over 50 samples now, against 0.7% in the plan). The row is pending.
+   * - On the extracted netlist the restart took 2.09 ms at slow, against 0.78 ms on the schematic.
+     - The start-up node and the detector output were neighbours in name order, so their trunks ran side by side with 22 fF between them. The two swing in opposite directions, and the coupling slowed the start-up node that a 22 pA pull-up charges.
+     - The start-up node and the injector gate are wired first in every channel, away from the detector output. The restart takes 1.00 ms at slow on the extracted netlist.
+   * - Two layout builds at once failed on a missing module file of the kit's PCell library.
+     - The library writes its preprocessed modules under fixed names in the temporary folder and deletes them, so parallel builds removed each other's files.
+     - Each build of layout/ennor.py uses a temporary folder of its own.
