@@ -81,7 +81,7 @@ Each failure met while the first cut was designed, with its cause and the fix th
      - The output stage density ratio goes from 4 to 6. A ratio of 8 overshot the vertex to 133 C. tc_box is 5.3, 14.9 and 52 ppm/C at tt, slow and fast.
    * - The gate current on NG is 8.7% of I_U at fast, above the 3% of the plan (gate_share, a stretch row).
      - NG still carries about 850 um2 of gate, of which m1 and m2 are two thirds, and m2 doubled with the mirror ratio of 4.
-     - Open. Shorter NG devices would cut the gate area but widen the mismatch (0.82% of the mean over 50 samples now, against 0.7% in the plan). The row is pending.
+     - Attempt 1: every NG device in 0.35 um fingers of 44 to 131 um, which brought the share from 25.6% to 4.5% at fast with a mirror ratio of 2. Attempt 2: the mirror ratio of 4, which the bias start-up needs, raised it to 8.7%. Attempt 3: every NG device and the triode gate generator at three times the density, a third of the gate area. The loop then settled at 0.35 nA at tt with VREF near 0.1 V, so no share was measured. By hand, the higher gate voltage that a third of the area needs raises the leakage per um2 about twofold, which leaves the share near 6%, and the mismatch would grow by the square root of 3 to about 1.4%. The row is pending at 8.7%.
    * - On the extracted netlist the restart took 2.09 ms at slow, against 0.78 ms on the schematic.
      - The start-up node and the detector output were neighbours in name order, so their trunks ran side by side with 22 fF between them. The two swing in opposite directions, and the coupling slowed the start-up node that a 22 pA pull-up charges.
      - The start-up node and the injector gate are wired first in every channel, away from the detector output. The restart takes 1.00 ms at slow on the extracted netlist.
