@@ -87,7 +87,7 @@ The wiring is one scheme throughout:
 
 MID is a node of about 0.5 Gohm. Its trunks and bus line lie between one of TOP and one of VSS, and a TOP trunk runs beside it where no device needs TOP, so its wiring couples about equally to TOP and VSS and no supply net runs beside it. `signoff extract signoff/ennor_layout.toml ennor` gives the extracted netlist in a few seconds, and the capacitors on `mid` in `build/extracted/ennor.spice` show the balance.
 
-Trunks and bus lines follow the order of their net names, except that MID and its guards come last and the start-up node and the injector gate come first (`FIRST_NETS`). The detector output swings against both while the start-up fires, and beside the start-up node it doubled the restart time at slow on the extracted netlist.
+Trunks and bus lines follow the order of their net names, except that MID and its guards come last and the start-up node and the injector gate come first (`FIRST_NETS`). The detector output swings against both while the start-up fires, and beside the start-up node it more than doubled the restart time at slow on the extracted netlist.
 
 `make picture` renders the drawing into `doc/ennor_layout.png` with `layout/picture.py`.
 
