@@ -1,21 +1,11 @@
 ENNOR gate current on each bias line against the current that sets the line
 
+* the include places the blocks of the top level itself, so that every device keeps its
+* name whatever netlist the top level would come from
 .include benches/gate_share_seeds.inc
 
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup sup vcc 1k
-
-* the blocks of the top level, placed here so that the devices keep their names on
-* every netlist. benches/seeds.py refuses a placement that differs from cells/ennor.spice
-xbias vcc 0 pg pc ng ennor_bias
-xstart vcc 0 pg pc ng ennor_start
-xctat vcc 0 pg pc vbe ennor_ctat
-xbuf vcc 0 ng vbe top top ennor_buffer
-xdiv top mid 0 ennor_divider
-xs1 vcc 0 pg pc ng mid o1 ennor_ptat_p
-xs2 vcc 0 pg pc ng o1 o2 ennor_ptat_p
-xs3 vcc 0 pg pc ng o2 o3 ennor_ptat_p
-xs4 vcc 0 pg pc ng o3 out ennor_ptat_n k=2
 
 * load: 2 pF and one comparator input gate
 cload out 0 2p

@@ -236,6 +236,16 @@ def ramp_end(time, vdd, name):
     return crossing(time, vdd, above[0], level)
 
 
+def settled(name, data, vref, figures, origin=0.0):
+    settle, reason = settle_time(data["time"], data["vref"], vref)
+    if reason:
+        return figures, [f"gate: {name} vref {reason}"]
+
+    # a reference already in its band at the origin counts as settled there
+    figures.append(("t_settle_ms", max(settle - origin, 0.0) * 1e3))
+    return figures, []
+
+
 def power_up(directory):
     data = read_table(directory, "power_up.dat", ["time", "vref", "idd"])
     vref, idd, problems = final_state("power_up.dat", data)
@@ -243,11 +253,7 @@ def power_up(directory):
     if problems:
         return figures, problems
     figures.append(("vref_peak_v", data["vref"].max()))
-    settle, reason = settle_time(data["time"], data["vref"], vref)
-    if reason:
-        return figures, [f"gate: power_up.dat vref {reason}"]
-    figures.append(("t_settle_ms", settle * 1e3))
-    return figures, []
+    return settled("power_up.dat", data, vref, figures)
 
 
 def dead_start(directory):
@@ -259,11 +265,7 @@ def dead_start(directory):
     figures = [("vref_v", vref), ("idd_na", idd * 1e9)]
     if problems:
         return figures, problems + ["gate: dead_start.dat the reference did not start from the dead state"]
-    settle, reason = settle_time(data["time"], data["vref"], vref)
-    if reason:
-        return figures, [f"gate: dead_start.dat vref {reason}"]
-    figures.append(("t_settle_ms", settle * 1e3))
-    return figures, []
+    return settled("dead_start.dat", data, vref, figures)
 
 
 def startup_slow_ramp(directory):
@@ -273,24 +275,15 @@ def startup_slow_ramp(directory):
     figures = [("vref_v", vref), ("idd_na", idd * 1e9), ("t_ramp_ms", end * 1e3)]
     if problems:
         return figures, problems
-    settle, reason = settle_time(data["time"], data["vref"], vref)
-    if reason:
-        return figures, [f"gate: startup_slow_ramp.dat vref {reason}"]
-
-    # a reference already in its band when the ramp ends counts as settled at the ramp's end
-    figures.append(("t_settle_ms", max(settle - end, 0.0) * 1e3))
-    return figures, []
+    return settled("startup_slow_ramp.dat", data, vref, figures, origin=end)
 
 
 def mismatch(directory):
     data = read_table(directory, "mismatch.dat", ["time", "vref", "idd"])
+    vref, idd, problems = final_state("mismatch.dat", data)
     time = data["time"]
-    check_order(time, "mismatch.dat time", strict=False)
     start = time[-1] - SETTLED_TAIL
-    vref = interval_mean(time, data["vref"], start, time[-1])
-    idd = interval_mean(time, data["idd"], start, time[-1])
     inside = time >= start
-    problems = []
     check_window(problems, "mismatch.dat vref over the reading window", data["vref"][inside], VREF_MIN, VREF_MAX, "V")
     check_window(problems, "mismatch.dat idd over the reading window", data["idd"][inside], IDD_MIN, IDD_MAX, "nA")
     change = drift(time, data["vref"], start, time[-1])

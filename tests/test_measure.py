@@ -764,13 +764,6 @@ def test_gate_share_two_rows_fails(tmp_path):
     assert_error("gate_share", tmp_path)
 
 
-@pytest.mark.parametrize("values", [(0.39, 70e-9), (0.71, 70e-9), (0.55, 19e-9), (0.55, 410e-9)])
-@pytest.mark.parametrize("where", ["point", "seed"])
-def test_gate_share_window(values, where, tmp_path):
-    gate_share_files(tmp_path, **{where: values})
-    assert_gated("gate_share", tmp_path)
-
-
 # brown_out and restart
 
 RECOVERIES = {
@@ -958,13 +951,6 @@ def test_psrr_zero_gain_fails(tmp_path):
     assert_error("psrr", tmp_path)
 
 
-@pytest.mark.parametrize("values", [(0.39, 70e-9), (0.71, 70e-9), (0.55, 19e-9), (0.55, 410e-9)])
-@pytest.mark.parametrize("where", ["point", "seed"])
-def test_psrr_window(values, where, tmp_path):
-    psrr_files(tmp_path, **{where: values})
-    assert_gated("psrr", tmp_path)
-
-
 # noise
 
 def test_noise_one_over_f(tmp_path):
@@ -990,13 +976,6 @@ def test_noise_band_edges_log_log(tmp_path):
 def test_noise_band_not_covered_fails(frequency, tmp_path):
     noise_files(tmp_path, frequency=frequency, onoise=1e-6 / np.sqrt(frequency))
     assert_error("noise", tmp_path)
-
-
-@pytest.mark.parametrize("values", [(0.39, 70e-9), (0.71, 70e-9), (0.55, 19e-9), (0.55, 410e-9)])
-@pytest.mark.parametrize("where", ["point", "seed"])
-def test_noise_window(values, where, tmp_path):
-    noise_files(tmp_path, **{where: values})
-    assert_gated("noise", tmp_path)
 
 
 # buffer_loop
@@ -1108,3 +1087,16 @@ def test_bias_start_window(final, inside, tmp_path):
         assert code == 0 and sorted(figures) == sorted(FIGURES["bias_start"]), output
     else:
         assert_gated("bias_start", tmp_path)
+
+
+# windows of the operating-point benches
+
+POINT_FILES = {"gate_share": gate_share_files, "psrr": psrr_files, "noise": noise_files}
+
+
+@pytest.mark.parametrize("bench", POINT_FILES)
+@pytest.mark.parametrize("values", [(0.39, 70e-9), (0.71, 70e-9), (0.55, 19e-9), (0.55, 410e-9)])
+@pytest.mark.parametrize("where", ["point", "seed"])
+def test_point_window(bench, values, where, tmp_path):
+    POINT_FILES[bench](tmp_path, **{where: values})
+    assert_gated(bench, tmp_path)

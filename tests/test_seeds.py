@@ -56,19 +56,19 @@ def test_top_level_include_has_no_gate_lists():
     assert sorted(lists) == ["seed_nets"]
 
 
-@pytest.mark.parametrize("old, new", [
-    ("xa vcc 0 ng out leaf", "xa vcc 0 pg out leaf"),
-    ("xa vcc 0 ng out leaf\n", ""),
-    ("xbias vcc 0 pg pc ng ennor_bias", "xbias vcc 0 pg pc ng ennor_bias k=2"),
-])
-def test_gate_share_placement_must_match_top(old, new, tmp_path):
+def test_gate_share_include_places_top_blocks(tmp_path):
     shutil.copytree(CASE, tmp_path / "case")
-    path = tmp_path / "case" / "benches" / "gate_share.sp"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
-    with pytest.raises(SystemExit, match="does not place the blocks"):
-        seeds.generate(tmp_path / "case")
+    path = tmp_path / "case" / "cells" / "ennor.spice"
+    path.write_text(path.read_text().replace("xa VDD VSS NG VREF leaf", "xa VDD VSS NG VREF leaf k=2"))
+    text = seeds.generate(tmp_path / "case")[tmp_path / "case" / "benches" / "gate_share_seeds.inc"]
+    blocks = [line for line in text.splitlines() if line.startswith("x")]
+    assert blocks == ["xbias vcc 0 pg pc ng ennor_bias", "xa vcc 0 ng out leaf k=2"]
+
+
+def test_gate_share_nets_include_deck_and_blocks():
+    text = seeds.generate(CASE)[CASE / "benches" / "gate_share_seeds.inc"]
+    assert word_lists(text)["seed_nets"] == ["sup", "vcc", "out", "pg", "pc", "ng", "xbias.p3", "xbias.x",
+                                             "xbias.vr"]
 
 
 def test_deck_nets_stop_at_control_block():

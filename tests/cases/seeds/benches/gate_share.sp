@@ -1,9 +1,7 @@
-seeds case: every block of the top level in a deck
+seeds case: a deck that takes the blocks of the top level from its include
 
 vsup sup 0 dc 1
 rsup sup vcc 1k
-xbias vcc 0 pg pc ng ennor_bias
-xa vcc 0 ng out leaf
 cload out 0 1p
 
 .control
