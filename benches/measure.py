@@ -35,6 +35,7 @@ DIP_ARMED = 0.99
 DIP_LEVEL = 0.9
 BEFORE_DIP = 0.5e-3
 CLAMP_LEVEL = 0.5
+DEAD_LEVEL = 0.1
 PSRR_FREQUENCY = 100.0
 NOISE_LOW = 0.1
 NOISE_HIGH = 10.0
@@ -257,15 +258,40 @@ def power_up(directory):
 
 
 def dead_start(directory):
-    data = read_table(directory, "dead_start.dat", ["time", "vref", "idd", "vdd"])
-    vdd = data["vdd"]
-    if vdd.max() <= 0 or vdd.min() < STEADY_LEVEL * vdd.max():
-        raise MeasureError(f"dead_start.dat: vdd moves from {vdd.min():g} to {vdd.max():g} V, it must be steady")
+    data = read_table(directory, "dead_start.dat", ["time", "vref", "idd", "vdd", "hold", "ng"])
+    time, hold, vdd = data["time"], data["hold"], data["vdd"]
+    check_order(time, "dead_start.dat time", strict=False)
+
+    # the bench holds the lines while its control is above half its height
+    level = CLAMP_LEVEL * hold.max()
+    if hold.max() <= 0 or hold[0] < level:
+        raise MeasureError("dead_start.dat: the hold is not closed at the start")
+    low = np.nonzero(hold < level)[0]
+    if low.size == 0:
+        raise MeasureError("dead_start.dat: the hold never opens")
+    if np.any(hold[low[0]:] >= level):
+        raise MeasureError("dead_start.dat: the hold closes again after its release")
+    release = crossing(time, hold, low[0], level)
+
+    steady = time >= release - BEFORE_DIP
+    if vdd[-1] <= 0 or np.min(vdd[steady]) < STEADY_LEVEL * vdd[-1]:
+        raise MeasureError("dead_start.dat: vdd is not steady from 0.5 ms before the release to the end")
+
+    problems = []
+    for name in ("vref", "ng"):
+        value = float(np.interp(release, time, data[name]))
+        if value > DEAD_LEVEL:
+            problems.append(f"gate: dead_start.dat {name} is {value:.3g} V at the release, "
+                            f"above {DEAD_LEVEL:g} V, so the state was not dead")
+    if problems:
+        return [], problems
+
     vref, idd, problems = final_state("dead_start.dat", data)
     figures = [("vref_v", vref), ("idd_na", idd * 1e9)]
     if problems:
         return figures, problems + ["gate: dead_start.dat the reference did not start from the dead state"]
-    return settled("dead_start.dat", data, vref, figures)
+    figures.append(("t_release_ms", release * 1e3))
+    return settled("dead_start.dat", data, vref, figures, origin=release)
 
 
 def startup_slow_ramp(directory):

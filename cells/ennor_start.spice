@@ -18,10 +18,15 @@ xdb sb PG VDD VDD sg13_lv_pmos w=4u l=10u
 
 * driver
 * g is pulled down by an NG sink, not by an nmos on sb, because an nmos gate held at
-* VDD tunnels about 2 nA at ff 70 C. two 25 um pmos keep the off-state leakage in the pA range
-xdd1 g sb dd VDD sg13_lv_pmos w=0.15u l=25u
-xdd2 dd sb VDD VDD sg13_lv_pmos w=0.15u l=25u
+* VDD tunnels about 2 nA at ff 70 C. one 50 um pmos, because the middle node of a
+* two-device stack is held only by leakage and stalled the operating point at sf and 70 C
+xdd g sb VDD VDD sg13_lv_pmos w=0.15u l=50u
 xdc g NG VSS VSS sg13_lv_nmos w=0.15u l=50u
+* hold-up
+* about 75 fF keeps g up for a few hundred microseconds once the detector lets go, so
+* the injector carries a partly alive loop past a few percent of I_U. from there the
+* loop with 7 pF on NG grew on its own for over a millisecond at ss and 0 C
+xgh g VSS cap_cmim w=7u l=7u
 
 * injector
 * sources return to NG, so once the loop runs every gate sits an NG level below its source

@@ -34,7 +34,7 @@ STACKS = {
         'xqs',
     ],
     'ennor_start': [
-        'xdb xdd1 xdd2 xpu | xda1 xda2 xdc xpd xipg xipc xinj | xkick~',
+        'xdb xdd xpu | xda1 xda2 xdc xpd xipg xipc xinj | xkick~ xgh',
     ],
     'ennor_ctat': [
         'xpq xpqc | xq1+xq2+xq3+xq4',
@@ -66,12 +66,13 @@ TIERS = [
 # and bus, and TOP follows it as a guard where no device needs TOP. Its wiring then
 # couples about as much to TOP as to VSS, so the divider ratio holds for fast steps
 LAST_NETS = ['TOP', 'MID', 'VSS']
-GUARDS = {'MID': 'TOP'}
+GUARDS = {'MID': 'TOP', 'xstart.su': 'VDD'}
 
-# the start-up node and the injector gate go first, away from the detector output that
-# swings against both. 22 fF from the start-up node to the detector output held a restart
-# at slow past 2 ms
+# the start-up node goes first with VDD beside it, so that no swinging net couples to it.
+# 16 fF from the injector gate, which falls as the loop comes up, pulled the node 0.1 V
+# below VSS and held a dead start at slow past 2 ms
 FIRST_NETS = ['xstart.su', 'xstart.g']
+SHIELDS = {'xstart.su': 'VDD'}
 
 # layers and rules (um)
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -377,7 +378,12 @@ def order(nets):
         if net in FIRST_NETS:
             return (-2, FIRST_NETS.index(net), net)
         return (LAST_NETS.index(net) if net in LAST_NETS else -1, 0, net)
-    return sorted(nets, key=rank)
+    ordered = sorted(nets, key=rank)
+    for net, shield in SHIELDS.items():
+        if net in ordered and shield in ordered:
+            ordered.remove(shield)
+            ordered.insert(ordered.index(net) + 1, shield)
+    return ordered
 
 
 def main():

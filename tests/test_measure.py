@@ -86,10 +86,20 @@ def mismatch_files(directory, vref=0.55, idd=70e-9, time=None):
     write(directory / "mismatch.dat", ("time", time), ("vref", vref), ("idd", idd))
 
 
-def dead_start_files(directory, vref=None, idd=70e-9, vdd=1.2, time=None):
+RELEASE = 3e-3
+HOLD_EDGE = 10e-6
+
+
+def dead_start_files(directory, vref=None, idd=70e-9, vdd=None, hold=None, ng=None, time=None):
     time = uneven_time(10e-3, 4000) if time is None else time
-    vref = 0.55 * (1 - np.exp(-time / 0.2e-3)) if vref is None else vref
-    write(directory / "dead_start.dat", ("time", time), ("vref", vref), ("idd", idd), ("vdd", vdd))
+    release = RELEASE + HOLD_EDGE / 2
+    after = np.maximum(time - release, 0)
+    vref = np.where(time > release, 0.55 * (1 - np.exp(-after / 0.2e-3)), 0.0) if vref is None else vref
+    hold = np.clip((RELEASE + HOLD_EDGE - time) / HOLD_EDGE, 0, 1) if hold is None else hold
+    ng = 0.27 * (1 - np.exp(-after / 0.1e-3)) if ng is None else ng
+    vdd = 1.2 * np.minimum(time / 10e-6, 1) if vdd is None else vdd
+    write(directory / "dead_start.dat", ("time", time), ("vref", vref), ("idd", idd), ("vdd", vdd),
+          ("hold", hold), ("ng", ng))
 
 
 RAMP = 1e-3
@@ -244,7 +254,7 @@ BUILDERS = {
 FILES = {
     "power_up": {"power_up.dat": ["time", "vref", "idd"]},
     "mismatch": {"mismatch.dat": ["time", "vref", "idd"]},
-    "dead_start": {"dead_start.dat": ["time", "vref", "idd", "vdd"]},
+    "dead_start": {"dead_start.dat": ["time", "vref", "idd", "vdd", "hold", "ng"]},
     "startup_slow_ramp": {"startup_slow_ramp.dat": ["time", "vref", "idd", "vdd"]},
     "gate_share": {"gate_share.dat": ["vref", "idd"] + [f"{kind}_{line}" for kind in ("gate", "drain")
                                                        for line in GATE_LINES],
@@ -266,7 +276,7 @@ FILES = {
 FIGURES = {
     "power_up": ["vref_v", "idd_na", "vref_peak_v", "t_settle_ms"],
     "mismatch": ["vref_v", "idd_na"],
-    "dead_start": ["vref_v", "idd_na", "t_settle_ms"],
+    "dead_start": ["vref_v", "idd_na", "t_release_ms", "t_settle_ms"],
     "startup_slow_ramp": ["vref_v", "idd_na", "t_ramp_ms", "t_settle_ms"],
     "gate_share": ["ng_pct", "pg_pct", "pc_pct", "vr_pct", "gate_share_pct"],
     "brown_out": ["t_restart_ms"],
@@ -621,22 +631,42 @@ def test_power_up_peak_gated_with_final_level(tmp_path):
 
 # dead_start
 
-def test_dead_start_delayed_settling(tmp_path):
-    time = uneven_time(10e-3, 4000)
-    dead_start_files(tmp_path, vref=0.55 * (1 - np.exp(-np.maximum(time - 0.3e-3, 0) / 0.2e-3)), time=time)
+def test_dead_start_counts_from_the_release(tmp_path):
+    dead_start_files(tmp_path)
     code, figures, output = run("dead_start", tmp_path)
     assert code == 0, output
     assert figures["vref_v"] == pytest.approx(0.55, rel=1e-6)
     assert figures["idd_na"] == pytest.approx(70, rel=1e-6)
+    assert figures["t_release_ms"] == pytest.approx(3.005, rel=1e-4)
+    assert figures["t_settle_ms"] == pytest.approx(0.2 * math.log(100), rel=1e-3)
+
+
+def test_dead_start_delayed_settling(tmp_path):
+    time = uneven_time(10e-3, 4000)
+    start = RELEASE + HOLD_EDGE / 2 + 0.3e-3
+    vref = np.where(time > start, 0.55 * (1 - np.exp(-np.maximum(time - start, 0) / 0.2e-3)), 0.0)
+    dead_start_files(tmp_path, vref=vref, time=time)
+    figures = run("dead_start", tmp_path)[1]
     assert figures["t_settle_ms"] == pytest.approx(0.3 + 0.2 * math.log(100), rel=1e-3)
 
 
 @pytest.mark.parametrize("step", [0.3, -0.3])
 def test_dead_start_settling_from_either_side(step, tmp_path):
     time = uneven_time(10e-3, 4000)
-    dead_start_files(tmp_path, vref=0.55 - step * np.exp(-time / 0.2e-3), time=time)
+    release = RELEASE + HOLD_EDGE / 2
+    after = np.maximum(time - release, 0)
+    vref = 0.55 - step * np.exp(-after / 0.2e-3) - (0.55 - step) * np.exp(-after / 20e-6)
+    dead_start_files(tmp_path, vref=vref, time=time)
     figures = run("dead_start", tmp_path)[1]
     assert figures["t_settle_ms"] == pytest.approx(0.2 * math.log(100 * 0.3 / 0.55), rel=1e-3)
+
+
+@pytest.mark.parametrize("line", ["vref", "ng"])
+def test_dead_start_from_a_live_state_prints_nothing(line, tmp_path):
+    time = uneven_time(10e-3, 4000)
+    dead_start_files(tmp_path, time=time, **{line: np.full(time.size, 0.36)})
+    output = assert_gated("dead_start", tmp_path)
+    assert "not dead" in output
 
 
 def test_dead_start_that_never_starts_is_gated(tmp_path):
@@ -645,26 +675,23 @@ def test_dead_start_that_never_starts_is_gated(tmp_path):
     assert "did not start" in output
 
 
-@pytest.mark.parametrize("vdd", [
-    lambda time: 1.2 * np.minimum(time / 10e-6, 1),
-    lambda time: np.where((time > 3e-3) & (time < 3.1e-3), 1.1, 1.2),
-    lambda time: np.zeros_like(time),
+@pytest.mark.parametrize("hold, message", [
+    (lambda time: np.clip((time - RELEASE) / HOLD_EDGE, 0, 1), "not closed at the start"),
+    (lambda time: np.ones_like(time), "never opens"),
+    (lambda time: np.where((time > RELEASE + HOLD_EDGE) & (time < 5e-3), 0.0, 1.0), "closes again"),
+    (lambda time: np.zeros_like(time), "not closed at the start"),
 ])
-def test_dead_start_unsteady_supply_fails(vdd, tmp_path):
+def test_dead_start_hold_faults_fail(hold, message, tmp_path):
     time = uneven_time(10e-3, 4000)
-    dead_start_files(tmp_path, vdd=vdd(time), time=time)
-    assert_error("dead_start", tmp_path, "steady")
+    dead_start_files(tmp_path, hold=hold(time), time=time)
+    assert_error("dead_start", tmp_path, message)
 
 
-def test_dead_start_small_supply_ripple_measures(tmp_path):
+@pytest.mark.parametrize("idd, level", [(19e-9, 0.55), (410e-9, 0.55), (70e-9, 0.71)])
+def test_dead_start_window(idd, level, tmp_path):
     time = uneven_time(10e-3, 4000)
-    dead_start_files(tmp_path, vdd=1.2 - 0.011 * (np.arange(time.size) % 2), time=time)
-    assert "t_settle_ms" in run("dead_start", tmp_path)[1]
-
-
-@pytest.mark.parametrize("change", [{"idd": 19e-9}, {"idd": 410e-9}, {"vref": np.full(4001, 0.71)}])
-def test_dead_start_window(change, tmp_path):
-    dead_start_files(tmp_path, **change)
+    after = np.maximum(time - RELEASE - HOLD_EDGE / 2, 0)
+    dead_start_files(tmp_path, vref=level * (1 - np.exp(-after / 0.2e-3)), idd=idd, time=time)
     assert_gated("dead_start", tmp_path, raw=["vref_v", "idd_na"])
 
 
