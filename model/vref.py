@@ -53,7 +53,7 @@ class Curve:
 
 @dataclass
 class CurrentLaw:
-    """ln I(T) as a Curve, so I(T) = I0 exp(a1 (T - T0) + a2 (T - T0)^2)."""
+    """ln I(T) as a cubic Curve, so I(T) = I0 exp(a1 (T - T0) + a2 (T - T0)^2 + a3 (T - T0)^3)."""
 
     logarithm: Curve
 
@@ -61,7 +61,7 @@ class CurrentLaw:
         return np.exp(self.logarithm(celsius))
 
     @classmethod
-    def fit(cls, celsius, current, degree=2):
+    def fit(cls, celsius, current, degree=3):
         celsius, (current,) = samples(celsius, current, least=degree + 2)
         if np.any(current <= 0):
             raise ModelError("a bias current is not positive")

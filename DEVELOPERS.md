@@ -5,10 +5,11 @@
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file; `ennor.spice` is the top level |
-| `benches/` | plain ngspice decks, one a bench, and `measure.py`, which turns their data into figures |
+| `benches/` | plain ngspice decks, one a bench, `measure.py`, which turns their data into figures, and `model.py`, the command bench of the model |
+| `model/` | the Python model of VREF, its mismatch and its noise |
 | `layout/` | `ennor.py`, which draws the reference, `picture.py`, which renders it, and `rules.py`, the project's own measurement of two of the kit's layout rules |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
-| `tests/` | tests of the project's own measurements, of the seed generator and of the layout rules; `cases/` holds their inputs, `faults/` the planted faults |
+| `tests/` | tests of the project's own measurements, of the model and its bench, of the seed generator and of the layout rules; `cases/` holds their inputs, `faults/` the planted faults |
 | `doc/` | the design review table and the record of design failures |
 
 ## Working on a bench
@@ -39,6 +40,7 @@ A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it fro
 | gate_share | seeded operating point | `ng_pct`, `pg_pct`, `pc_pct`, `vr_pct` and their largest, `gate_share_pct` |
 | buffer_loop | follower loop broken at its inverting input, seeded AC | `pm_deg`, `gain_db`, offset and divider current |
 | bias_start | current reference and start-up alone, 15 ms transient | `t_settle_ms` of the unit current, injected current, restart probe current |
+| model | block runs and the whole reference over 0 to 70 C, a command bench described under Model | `vref_error_mv`, `tc_ppm`, `sigma_mv`, `vn_uvrms` and others |
 
 The dead state of dead_start is set by `.ic`: PG and PC at VDD, NG and the start-up node `xdut.xstart.su` at VSS. The transient starts from the operating point that holds these nodes, without `uic`, so the supply is at its full value from time zero and the start-up sees no supply edge.
 
@@ -59,6 +61,52 @@ Decks write their vectors with `wrdata` (names in the first row) or `echo`. `ben
 The mismatch bench prints no figure unless VREF and the supply current stay inside these windows at every sample of its last 1 ms, and VREF changes over that window by at most 0.05% of its level. The change is twice the step between the means of the two halves of the window. The bias settles within 1% in under 0.5 ms at every corner, so the window lies far into the settled state, and a sample that has not settled gives no figure instead of a wrong mean.
 
 dead_start and startup_slow_ramp are errors when their supply is not what the bench intends: dead_start when VDD moves by more than 1%, startup_slow_ramp when VDD has no ramp or falls below 99% of its final value after the ramp.
+
+## Model
+
+The model writes VREF as the design does, with T0 at 27 C:
+
+    VBE(T)  = VG0 - (VG0 - VBE0) T/T0 - eta VT ln(T/T0) + VT ln(I_Q(T)/I_Q(T0))
+    TOP     = VBE + offset(T)
+    MID     = ratio(T) TOP
+    step_k  = n_k(T) VT ln(D_k rho_k(T))
+    VREF    = MID + step_1 + step_2 + step_3 + step_4
+
+D_k is the density ratio of the pair at equal currents, taken from the sizes of its input device `xin` and diode device `xdi`, and rho_k the ratio of their currents that the tail and the diode feed leave. A PMOS pair steps up by the density of its input over that of its diode, and an NMOS pair the other way round. ln I_Q is a cubic in T - T0, and offset, ratio, rho_k and n_k are quadratics. `model/vref.py` holds these laws, `model/mismatch.py` the mismatch and `model/noise.py` the noise.
+
+Every parameter comes from a block run at the corner of the run, written and simulated by `benches/model.py`. Each run places `ennor_bias` and `ennor_start` under the top level's instance names, the block under test, and the next block as its load. A stage's input and the follower's input are fed from a polynomial of temperature through 1 kohm, at the level that the model built so far gives that node, so the runs go in the order of the table.
+
+| Run | Blocks under test | Input | Gives |
+|---|---|---|---|
+| `model_ctat` | `ennor_ctat`, with a meter on its supply | none | VBE0, VG0 and eta, and I_Q(T) |
+| `model_follower` | `ennor_buffer` and `ennor_divider` | VBE from the VBE law | offset(T) and ratio(T) |
+| `model_s1` to `model_s4` | one stage | the model's MID, O1, O2 or O3 | D_k, rho_k(T) and n_k(T) |
+| `model_whole` | the whole reference, `ennor` from the netlist that signoff gives | none | VREF over temperature |
+
+VG0 and eta are fitted values, not the card's gap and saturation-current exponent. At these currents the base current of the npn13G2 bends VBE, and the fit gives VG0 of 0.97 V and eta of 4.7 to 4.9 at all three corners, within 12 uV of the run.
+
+Each run seeds its operating point from a 3 ms ramp as the other benches do and ends with a sweep of the temperature from 0 to 70 C in 5 C steps. Before its sweep, a block run takes the gain from its feed by a step of 1 mV each way. It then shifts the threshold (`delvto`) of every device of its blocks and of the bias block by 1 mV each way, and the emitter area of every npn13G2 by 2%, one device at a time, and runs `.noise` at its output from 0.1 to 10 Hz with a summary at every point. The gains of the later runs carry each run's output to VREF.
+
+The mismatch sigma of VREF is Pelgrom's law applied to each device. A device's shift of VREF is the sum over every run that holds it, so a device of the bias acts through all the blocks at once. Its threshold sigma is A_VT over the square root of its gate area, with 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos. The kit's current-factor terms (0.5% um and 0.33% um) and its width and length sigmas (4 nm and 2 nm) are referred to the gate through gm/Id at the run's operating point, and each npn13G2 has a 10% area sigma. At tt the model gives 4.84 mV, 0.87% of VREF, against 0.83% over 300 schematic samples, and the sensitivities agree within 2% with shifts of the same devices in the whole reference.
+
+The noise of each device at each run output is referred to VREF by the gain of that output. The densities of one device from several runs add in amplitude with the sign of its threshold shift in each run, because every transfer is real so far below the loop bandwidths, and devices add in power. At tt the bench gives 81.3 uVrms, as the noise bench does, of which 69.0 uVrms come from the bias block and 20 to 23 uVrms from each stage.
+
+The bench prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| `vref_error_mv` | largest difference between the model and `model_whole` over the sweep |
+| `tc_ppm`, `tc_whole_ppm` | box temperature coefficient of the model and of `model_whole` |
+| `vref_v`, `vbe_v`, `vg0_v`, `iq_na`, `offset_mv`, `step_s1_mv` to `step_s4_mv` | the model at the corner temperature |
+| `sigma_mv`, `sigma_pct` | mismatch sigma of VREF, in mV and in percent of `vref_v` |
+| `sigma_BLOCK_mv` | the share of each block: bias, ctat, buffer, divider, s1 to s4 |
+| `vn_uvrms`, `vn_BLOCK_uvrms` | noise from 0.1 to 10 Hz at VREF, in all and by block |
+
+It also writes `model.dat`, with the temperature, the model's VREF and the simulated VREF, for the datasheet. It exits with 1 and prints no figure when ngspice reports an error or falls back to a transient operating point, when a data file is missing, cut or holds a field that is not a number, or when a run leaves its working state. A run has left it when its operating point is more than 1 mV from the end of its ramp, when its supply current leaves 5 to 400 nA (20 to 400 nA for the whole reference), when VBE, I_Q or VREF leaves the windows of the other benches, or when one threshold or area shift moves its output by more than 20 mV or its supply current by more than 50%. The bench takes about 15 s at each corner.
+
+In `signoff/ennor.toml` the bench lists the top level and every block, so the top level is the extracted one and the blocks are their schematics. `signoff/ennor_layout.toml` lists the top level alone, and the bench then reads the blocks from `cells/`.
+
+The model's error comes mostly from the bias lines. In the whole reference every block's gate current loads NG and PG, while a block run loads them with two blocks, so NG sits 0.5 mV lower in the whole reference at tt and every stage steps 0.2 to 0.5 mV further. The error is 1.4 mV at tt, 0.6 mV at slow and 3.2 mV at fast, where the gates tunnel most.
 
 ## Layout
 
@@ -122,6 +170,12 @@ The spacing check runs without shielding, because a wide line would otherwise sh
 ## Planted faults
 
 A planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project through a `[[fault]]` entry and requires the named row to fail. Nothing in the product switches a fault on.
+
+| Patch | What it breaks | Row that fails |
+|---|---|---|
+| `injector_gate_vss.patch` | the injector gates tied to VSS, so the start-up never injects | `startup`, `tc_box` |
+| `divider_one_well.patch` | the lower divider half drawn in the upper half's n-well | LVS |
+| `stage_diode_five_fingers.patch` | the PMOS stage diode drawn with five fingers, a density ratio of 5 | `model_tc`, 461 ppm/C at tt |
 
 ## Pending items
 

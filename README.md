@@ -56,19 +56,20 @@ The schematic figures come from `signoff sim signoff/ennor.toml BENCH --corner C
 | psrr_100hz, psrr_100hz_drawn | psrr, slow | 53.9 dB at 0 C, 53.1 dB at 70 C | 54.8 dB at 0 C, 54.6 dB at 70 C | at least 35 dB | met |
 | buffer_phase_margin | buffer_loop (blocks) | 76.9 / 77.2 / 78.6 deg | same run | at least 60 deg | met |
 | bias_startup | bias_start (blocks) | 0.35 / 0.34 / 0.47 ms | same run | at most 1 ms | met |
-| model_tracking, model_tracking_drawn | model | | | at most 2 mV | pending, no model |
+| model_tracking, model_tracking_drawn | model | 1.37 mV | 1.38 mV | at most 2 mV | met |
 | dead_start | dead_start | 0.40 / 0.47 / 0.47 ms | 0.45 / 0.56 / 0.54 ms | at most 2 ms | met |
 | startup_slow_ramp | startup_slow_ramp | 0.78 / 0.40 / 0 ms | 0 / 0.09 / 0 ms | at most 2 ms | met |
 | restart_steady | restart | 0.40 / 0.78 / 0.33 ms | 0.49 / 1.00 / 0.52 ms | at most 2 ms | met |
 | restart_brown_out | brown_out | 0.16 / 0.16 / 0.13 ms | 0.26 / 0.28 / 0.10 ms | at most 2 ms | met |
 | restart_fast_low_supply | restart, fast at 1.08 V | 0.44 ms | 0.49 ms | at most 2 ms | met |
+| model_tc | model | 12.1 ppm/C | 12.1 ppm/C | at most 150 ppm/C | met |
 | tc_typical (stretch) | tempco | 5.5 ppm/C | 5.3 ppm/C | at most 60 ppm/C | met |
 | noise_0p1_10hz (stretch) | noise | 81.2 uVrms | 81.3 uVrms | at most 50 uVrms | missed |
 | vref_peak (stretch) | power_up | 0.558 / 0.578 / 0.550 V | 0.558 / 0.578 / 0.550 V | at most 0.65 V | met |
 | gate_share (stretch) | gate_share (blocks) | 2.7 / 0.9 / 8.7% | same run | at most 3% | missed at fast |
 | gate_share_fast_low_supply (stretch) | gate_share (blocks), fast at 1.08 V | 8.7% | same run | at most 3% | missed |
 
-The rows from dead_start on are the project's own. The start-up times count to VREF within 1% of its final value: dead_start from the dead state with the supply steady, startup_slow_ramp from the end of a 1 ms ramp, and the restart rows from the release of NG or the return of the supply. A 300-sample mismatch run and the crossings of the corners are in `doc/crossings.rst`. `signoff/pending` gives each open row with its reason.
+The rows from dead_start on are the project's own. The model rows run at tt alone, and model_tc is the model's own temperature coefficient, whichever netlist the whole reference comes from. The start-up times count to VREF within 1% of its final value: dead_start from the dead state with the supply steady, startup_slow_ramp from the end of a 1 ms ramp, and the restart rows from the release of NG or the return of the supply. A 300-sample mismatch run and the crossings of the corners are in `doc/crossings.rst`. `signoff/pending` gives each open row with its reason.
 
 ## Layout
 
