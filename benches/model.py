@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+# the root goes ahead of this script's folder, so that the package model is found and not this file
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
