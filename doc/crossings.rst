@@ -1,92 +1,113 @@
 Crossings
 =========
 
-The sign-off corners pair each process corner with one supply, one temperature and one extreme of the passives. The runs below cross them: ss and ff devices, each at 1.08 and 1.32 V and at 0 and 70 C, with the resistor, capacitor and npn13G2 cards at the other extreme (bcs with ss, wcs with ff). Each block's shortest bench was run once on the schematic with `signoff sim` from a configuration that held these eight corners and the project's benches, outside CI. The tempco bench sweeps 0 to 70 C itself, so its two temperature columns repeat one sweep at the corner's supply.
+The sign-off corners pair each process corner with one supply, one temperature and one extreme of the passives. The runs below cross them: ss and ff devices, each at 1.08 and 1.32 V and at 0 and 70 C, with the resistor, capacitor and npn13G2 cards at the other extreme (bcs with ss, wcs with ff). They were run once with `signoff sim` from a configuration that held these eight corners, the four sf and fs corners below and the project's benches, outside CI. Benches that place the top level ran on its extracted netlist, and buffer_loop and bias_start, which place blocks, on the schematic. The tempco bench sweeps 0 to 70 C itself, so its two temperature columns repeat one sweep at the corner's supply.
 
 Results
 -------
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 17 17 17 17
+   :widths: 10 12 10 10 10 10 10 10 9 9
 
    * - Corner
      - Supply, temperature
-     - bias_start, settling (ms)
-     - dead_start, settling (ms)
+     - dead_start (ms)
+     - restart (ms)
+     - power_up, settling (ms)
      - tempco, tc (ppm/C)
+     - psrr at 100 Hz (dB)
+     - noise (uVrms)
      - buffer_loop, phase margin (deg)
+     - bias_start (ms)
    * - ss, bcs
      - 1.08 V, 0 C
-     - 0.34
-     - 0.55
-     - 55.3
+     - 0.61
+     - 1.34
+     - 0.61
+     - 54.9
+     - 55.4
+     - 83.6
      - 75.5
+     - 0.35
    * - ss, bcs
      - 1.08 V, 70 C
-     - 0.31
-     - 0.36
-     - 55.2
-     - 76.2
-   * - ss, bcs
-     - 1.32 V, 0 C
-     - 0.34
-     - 0.53
-     - 53.7
-     - 75.5
-   * - ss, bcs
-     - 1.32 V, 70 C
-     - 0.31
-     - 0.38
-     - 53.7
-     - 76.2
-   * - ff, wcs
-     - 1.08 V, 0 C
      - 0.42
-     - 0.41
-     - 77.8
+     - 1.56
+     - 0.43
+     - 54.9
+     - 55.6
+     - 91.1
+     - 76.2
+     - 0.32
+   * - ss, bcs
+     - 1.32 V, 0 C
+     - 0.60
+     - 0.81
+     - 0.60
+     - 53.6
+     - 59.6
+     - 83.6
+     - 75.5
+     - 0.35
+   * - ss, bcs
+     - 1.32 V, 70 C
+     - 0.44
+     - 0.75
+     - 0.43
+     - 53.6
+     - 59.3
+     - 91.1
+     - 76.2
+     - 0.32
+   * - ff, wcs
+     - 1.08 V, 0 C
+     - 0.47
+     - 0.54
+     - 0.46
+     - 77.1
+     - 57.5
+     - 73.3
      - 82.0
+     - 0.44
    * - ff, wcs
      - 1.08 V, 70 C
-     - 0.47
-     - 0.47
-     - 77.9
+     - 0.54
+     - 0.49
+     - 0.52
+     - 77.1
+     - 53.1
+     - 81.3
      - 80.9
+     - 0.49
    * - ff, wcs
      - 1.32 V, 0 C
-     - 0.43
-     - 0.40
-     - 80.5
+     - 0.47
+     - 0.46
+     - 0.47
+     - 79.0
+     - 59.4
+     - 73.3
      - 82.0
+     - 0.44
    * - ff, wcs
      - 1.32 V, 70 C
-     - 0.47
-     - 0.47
-     - 80.6
+     - 0.55
+     - 0.41
+     - 0.52
+     - 79.0
+     - 52.9
+     - 81.2
      - 80.8
+     - 0.48
 
-The power-up bench at the same eight corners settled within 0.37 to 0.52 ms, with VREF between 0.555 and 0.566 V, a peak at most 7 mV above the final level and a supply current of 52 to 58 nA. Every crossing meets the rows of the sign-off corners (bias_startup at most 1 ms, dead_start at most 2 ms, tc_box at most 150 ppm/C, buffer phase margin at least 60 deg, startup at most 2 ms), so no crossing was added as a row of its own.
+The power-up bench at the same eight corners gave VREF between 0.555 and 0.566 V, a peak at most 7 mV above the final level and a supply current of 52 to 58 nA. Brown-out restarts took 0.08 to 0.39 ms and the start after a 1 ms ramp at most 0.17 ms. Line regulation was 0.27 to 0.41 %/V. Every crossing meets the rows of the sign-off corners, so no crossing was added as a row of its own.
 
 The follower leaves its budgets of the plan at ff. Its DC gain is 20.9 to 22.7 dB, its offset -3.1 to -5.1 mV and its divider current 4.7 to 7.2% of the tail. VREF takes the offset at half its size, and the tempco runs include it. At ss the offset is 0.08 to 1.17 mV and the divider current 0.26 to 0.34% of the tail.
+
+At sf and fs, each at 1.08 V and 70 C with wcs passives and at 1.32 V and 0 C with bcs passives, the extracted reference settled from the dead state in 0.40 to 0.53 ms, and its operating point gave psrr of 55.0 to 61.6 dB, tc of 7.1 to 45.6 ppm/C, line regulation of 0.25 to 0.36 %/V and noise of 77 to 87 uVrms.
 
 Mismatch
 --------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 25 25
-
-   * - Run
-     - Samples
-     - VREF mean and sigma
-     - Sigma over mean
-   * - mismatch, in the sign-off
-     - 50
-     - 0.559 V, 4.58 mV
-     - 0.82%
-   * - mismatch, outside CI
-     - 300
-     - 0.559 V, 4.65 mV
-     - 0.83%
-
-Both runs are schematic runs at tt with the sign-off's fixed seeds. The bench prints a figure only once the supply current and VREF have stopped moving over the last millisecond of its 6 ms run.
+The sign-off's mismatch run draws 50 samples at tt on the schematic with fixed seeds, and `make datasheet` draws 300 with the same command. The bench prints a figure only once the supply current and VREF have stopped moving over the last millisecond of its 6 ms run. The results are in the datasheet.

@@ -28,7 +28,7 @@ A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it fro
 | Bench | What it runs | Figures |
 |---|---|---|
 | power_up | 10 ms transient from the ramp | `vref_v` and `idd_na`, means over the last 1 ms; `vref_peak_v`, the highest VREF of the run; `t_settle_ms`, the time after which VREF stays within 1% of `vref_v` |
-| dead_start | 10 ms transient from the dead state with the supply steady | `vref_v`, `idd_na` and `t_settle_ms` as in power_up |
+| dead_start | 10 ms transient, the dead state held until 3 ms and released with the supply steady | `vref_v` and `idd_na` as in power_up; `t_release_ms`, the release; `t_settle_ms`, counted from the release |
 | startup_slow_ramp | 10 ms transient from a 1 ms ramp | `vref_v` and `idd_na` as in power_up; `t_ramp_ms`, the end of the ramp; `t_settle_ms`, counted from the end of the ramp |
 | brown_out | supply dip to 0.5 V for 100 us at 3 ms | `t_restart_ms`, from the supply's return to VREF within 1% of its level before the dip |
 | restart | NG shorted to VSS from 2 to 2.1 ms, supply steady | `t_restart_ms`, from the release |
@@ -42,7 +42,7 @@ A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it fro
 | bias_start | current reference and start-up alone, 15 ms transient | `t_settle_ms` of the unit current, injected current, restart probe current |
 | model | block runs and the whole reference over 0 to 70 C, a command bench described under Model | `vref_error_mv`, `tc_ppm`, `sigma_mv`, `vn_uvrms` and others |
 
-The dead state of dead_start is set by `.ic`: PG and PC at VDD, NG and the start-up node `xdut.xstart.su` at VSS. The transient starts from the operating point that holds these nodes, without `uic`, so the supply is at its full value from time zero and the start-up sees no supply edge.
+dead_start holds the dead state itself: PG and PC at VDD, NG and the start-up node `xdut.xstart.su` at VSS, each through a conductance of 1 mS of its own, through the supply ramp and until 3 ms. The conductances fall to zero over 10 us with the supply steady, so the start-up sees no supply edge. An ideal switch is not used, because the npn13G2 with its self-heating node stopped the transient on a timestep error at the step, and `.ic` is not used, because a failed operating point drops it. The measurement takes the release where the hold falls through half its height and prints no figure unless VREF and NG are within 0.1 V of VSS there.
 
 The ramp of startup_slow_ramp ends where VDD first reaches 99.9% of its final value. When VREF has already entered its 1% band for good by then, `t_settle_ms` is 0, never negative.
 
@@ -60,7 +60,7 @@ Decks write their vectors with `wrdata` (names in the first row) or `echo`. `ben
 
 The mismatch bench prints no figure unless VREF and the supply current stay inside these windows at every sample of its last 1 ms, and VREF changes over that window by at most 0.05% of its level. The change is twice the step between the means of the two halves of the window. The bias settles within 1% in under 0.5 ms at every corner, so the window lies far into the settled state, and a sample that has not settled gives no figure instead of a wrong mean.
 
-dead_start and startup_slow_ramp are errors when their supply is not what the bench intends: dead_start when VDD moves by more than 1%, startup_slow_ramp when VDD has no ramp or falls below 99% of its final value after the ramp.
+dead_start and startup_slow_ramp are errors when their supply is not what the bench intends: dead_start when VDD moves by more than 1% from 0.5 ms before the release to the end, or when its hold is not closed at the start, never opens or closes again, startup_slow_ramp when VDD has no ramp or falls below 99% of its final value after the ramp.
 
 ## Model
 
@@ -135,7 +135,7 @@ The wiring is one scheme throughout:
 
 MID is a node of about 0.5 Gohm. Its trunks and bus line lie between one of TOP and one of VSS, and a TOP trunk runs beside it where no device needs TOP, so its wiring couples about equally to TOP and VSS and no supply net runs beside it. `signoff extract signoff/ennor_layout.toml ennor` gives the extracted netlist in a few seconds, and the capacitors on `mid` in `build/extracted/ennor.spice` show the balance.
 
-Trunks and bus lines follow the order of their net names, except that MID and its guards come last and the start-up node and the injector gate come first (`FIRST_NETS`). The detector output swings against both while the start-up fires, and beside the start-up node it more than doubled the restart time at slow on the extracted netlist.
+Trunks and bus lines follow the order of their net names, except that MID and its guards come last and the start-up node and the injector gate come first (`FIRST_NETS`), with a VDD trunk between them (`SHIELDS`). The detector output and the injector gate swing against the start-up node while the start-up fires. Beside it, the detector output more than doubled the restart time at slow on the extracted netlist, and the injector gate pulled it 0.1 V below VSS and held the dead-state start-up at slow past 2 ms.
 
 `make picture` renders the drawing into `doc/ennor_layout.png` with `layout/picture.py`.
 

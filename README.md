@@ -42,40 +42,40 @@ A five-transistor OTA follower copies VBE to TOP, so that the divider current do
 
 ## Results
 
-The schematic figures come from `signoff sim signoff/ennor.toml BENCH --corner CORNER --schematic`, one run for each bench and corner, and the mismatch figure from the same command with `--samples 50`. The extracted figures come from `signoff run signoff/ennor.toml`, which simulates the extracted top level wherever a bench places it (the rows marked "blocks" place single blocks and are schematic runs in both columns), and the drawn rows from `signoff run signoff/ennor_layout.toml`. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives at wcs) and fast (ff, 1.32 V, 70 C, passives at bcs). Each cell gives tt / slow / fast.
+The model figures come from the model bench (`signoff sim signoff/ennor.toml model --corner CORNER`), which fits the model of `model/` to block runs at the corner and compares it with the extracted reference. The schematic figures come from `signoff sim signoff/ennor.toml BENCH --schematic`, which runs every row at its own corners, with 50 mismatch samples. The extracted figures come from `signoff run signoff/ennor.toml`, which simulates the extracted top level wherever a bench places it (the rows marked "blocks" place single blocks and are schematic runs in both columns), and the drawn rows from `signoff run signoff/ennor_layout.toml`. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives at wcs) and fast (ff, 1.32 V, 70 C, passives at bcs). Each cell gives tt / slow / fast. A dash marks a row that the model does not cover.
 
-| Row | Bench | Schematic | Extracted | Limit | Status |
-|---|---|---|---|---|---|
-| vref_typical | power_up | 0.558 V | 0.558 V | 0.52 to 0.60 V | met |
-| vref_corners | power_up | 0.558 / 0.572 / 0.550 V | 0.558 / 0.572 / 0.550 V | 0.50 to 0.62 V | met |
-| supply_current | power_up | 55.5 nA | 55.6 nA | at most 200 nA | met |
-| startup | power_up | 0.39 / 0.45 / 0.45 ms | 0.45 / 0.54 / 0.52 ms | at most 2 ms | met |
-| tc_box, tc_box_drawn | tempco | 5.5 / 14.6 / 52.0 ppm/C | 5.3 / 14.6 / 50.4 ppm/C | at most 150 ppm/C | met |
-| mismatch_sigma | mismatch, 50 samples | 0.82% | 0.83% | at most 1% | met |
-| line_regulation, line_regulation_drawn | line | 0.28 / 0.29 / 0.47 %/V | 0.27 / 0.29 / 0.41 %/V | at most 1 %/V | met |
-| psrr_100hz, psrr_100hz_drawn | psrr, slow | 53.9 dB at 0 C, 53.1 dB at 70 C | 54.8 dB at 0 C, 54.6 dB at 70 C | at least 35 dB | met |
-| buffer_phase_margin | buffer_loop (blocks) | 76.9 / 77.2 / 78.6 deg | same run | at least 60 deg | met |
-| bias_startup | bias_start (blocks) | 0.35 / 0.34 / 0.47 ms | same run | at most 1 ms | met |
-| model_tracking, model_tracking_drawn | model | 1.37 mV | 1.38 mV | at most 2 mV | met |
-| dead_start | dead_start | 0.40 / 0.47 / 0.47 ms | 0.45 / 0.56 / 0.54 ms | at most 2 ms | met |
-| startup_slow_ramp | startup_slow_ramp | 0.78 / 0.40 / 0 ms | 0 / 0.09 / 0 ms | at most 2 ms | met |
-| restart_steady | restart | 0.40 / 0.78 / 0.33 ms | 0.49 / 1.00 / 0.52 ms | at most 2 ms | met |
-| restart_brown_out | brown_out | 0.16 / 0.16 / 0.13 ms | 0.26 / 0.28 / 0.10 ms | at most 2 ms | met |
-| restart_fast_low_supply | restart, fast at 1.08 V | 0.44 ms | 0.49 ms | at most 2 ms | met |
-| model_tc | model | 12.1 ppm/C | 12.1 ppm/C | at most 150 ppm/C | met |
-| tc_typical (stretch) | tempco | 5.5 ppm/C | 5.3 ppm/C | at most 60 ppm/C | met |
-| noise_0p1_10hz (stretch) | noise | 81.2 uVrms | 81.3 uVrms | at most 50 uVrms | missed |
-| vref_peak (stretch) | power_up | 0.558 / 0.578 / 0.550 V | 0.558 / 0.578 / 0.550 V | at most 0.65 V | met |
-| gate_share (stretch) | gate_share (blocks) | 2.7 / 0.9 / 8.7% | same run | at most 3% | missed at fast |
-| gate_share_fast_low_supply (stretch) | gate_share (blocks), fast at 1.08 V | 8.7% | same run | at most 3% | missed |
+| Row | Bench | Model | Schematic | Extracted | Limit | Status |
+|---|---|---|---|---|---|---|
+| vref_typical | power_up | 0.557 V | 0.558 V | 0.558 V | 0.52 to 0.60 V | met |
+| vref_corners | power_up | 0.557 / 0.571 / 0.547 V | 0.558 / 0.572 / 0.550 V | 0.558 / 0.572 / 0.550 V | 0.50 to 0.62 V | met |
+| supply_current | power_up | - | 55.5 nA | 55.6 nA | at most 200 nA | met |
+| startup | power_up | - | 0.40 / 0.29 / 0.46 ms | 0.46 / 0.54 / 0.53 ms | at most 2 ms | met |
+| tc_box, tc_box_drawn | tempco | 12.1 / 17.9 / 37.2 ppm/C | 5.4 / 14.6 / 52.0 ppm/C | 5.3 / 14.4 / 50.4 ppm/C | at most 150 ppm/C | met |
+| mismatch_sigma | mismatch, 50 samples | 0.87 / 0.83 / 0.97% | 0.80% | 0.79% | at most 1% | met |
+| line_regulation, line_regulation_drawn | line | - | 0.28 / 0.29 / 0.48 %/V | 0.28 / 0.29 / 0.41 %/V | at most 1 %/V | met |
+| psrr_100hz, psrr_100hz_drawn | psrr, slow | - | 53.9 dB at 0 C, 53.1 dB at 70 C | 55.3 dB at 0 C, 55.6 dB at 70 C | at least 35 dB | met |
+| buffer_phase_margin | buffer_loop (blocks) | - | 76.9 / 77.2 / 78.6 deg | same run | at least 60 deg | met |
+| bias_startup | bias_start (blocks) | - | 0.36 / 0.35 / 0.48 ms | same run | at most 1 ms | met |
+| model_tracking, model_tracking_drawn | model | - | 1.36 mV | 1.38 mV | at most 2 mV | met |
+| dead_start | dead_start | - | 0.41 / 0.85 / 0.48 ms | 0.46 / 0.54 / 0.55 ms | at most 2 ms | met |
+| startup_slow_ramp | startup_slow_ramp | - | 0.01 / 0.17 / 0 ms | 0.16 / 0.06 / 0.18 ms | at most 2 ms | met |
+| restart_steady | restart | - | 0.42 / 0.81 / 0.32 ms | 0.58 / 1.35 / 0.42 ms | at most 2 ms | met |
+| restart_brown_out | brown_out | - | 0.16 / 0.16 / 0.13 ms | 0.28 / 0.33 / 0.13 ms | at most 2 ms | met |
+| restart_fast_low_supply | restart, fast at 1.08 V | - | 0.44 ms | 0.49 ms | at most 2 ms | met |
+| model_tc | model | 12.1 ppm/C | - | - | at most 150 ppm/C | met |
+| tc_typical (stretch) | tempco | 12.1 ppm/C | 5.4 ppm/C | 5.3 ppm/C | at most 60 ppm/C | met |
+| noise_0p1_10hz (stretch) | noise | 81.3 / 83.4 / 81.3 uVrms | 81.2 uVrms | 81.3 uVrms | at most 50 uVrms | missed |
+| vref_peak (stretch) | power_up | - | 0.558 / 0.577 / 0.550 V | 0.558 / 0.578 / 0.550 V | at most 0.65 V | met |
+| gate_share (stretch) | gate_share (blocks) | - | 2.7 / 0.9 / 8.7% | same run | at most 3% | missed at fast |
+| gate_share_fast_low_supply (stretch) | gate_share (blocks), fast at 1.08 V | - | 8.7% | same run | at most 3% | missed |
 
-The rows from dead_start on are the project's own. The model rows run at tt alone, and model_tc is the model's own temperature coefficient, whichever netlist the whole reference comes from. The start-up times count to VREF within 1% of its final value: dead_start from the dead state with the supply steady, startup_slow_ramp from the end of a 1 ms ramp, and the restart rows from the release of NG or the return of the supply. A 300-sample mismatch run and the crossings of the corners are in `doc/crossings.rst`. `signoff/pending` gives each open row with its reason.
+The rows from dead_start on are the project's own. The model rows are judged at tt alone. model_tc is the model's own temperature coefficient, and a planted fault in a stage diode must move it past its limit. The model's mismatch comes from Pelgrom's law on every device with the sensitivities of the block runs, and its noise from a `.noise` run of each block referred to VREF. At tt it gives 69.0 uVrms of the noise to ennor_bias, 20.2 to 23.0 uVrms to each stage, 5.5 to the divider, 5.3 to the follower and 3.1 to the bipolar. The start-up times count to VREF within 1% of its final value: dead_start from the release of a held dead state with the supply steady, startup_slow_ramp from the end of a 1 ms ramp, and the restart rows from the release of NG or the return of the supply. The crossings of the corners are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`. `signoff/pending` gives each open row with its reason.
 
 ## Layout
 
 ![Drawn reference](doc/ennor_layout.png)
 
-`layout/ennor.py` draws the reference from the kit's PCells and its npn13G2 cell into `build/gds/ennor.gds` (`make layout`). The drawing is 341 um by 138 um, 0.047 mm2, and passes the kit's DRC deck with no errors and LVS against `cells/`. `layout/rules.py` measures the latch-up tie distance and the wide-metal spacing rules on it (`make rules`). The extraction finds 2.45 pF of wiring in all. MID sees 51 fF to TOP and 47 fF to VSS from its wiring, which TOP guards, and under 0.1 fF to VDD. The n-well of the lower divider half sits at MID, and its junction capacitance to the substrate is not in the extracted netlist.
+`layout/ennor.py` draws the reference from the kit's PCells and its npn13G2 cell into `build/gds/ennor.gds` (`make layout`). The drawing is 341 um by 145 um, 0.049 mm2, and passes the kit's DRC deck with no errors and LVS against `cells/`. `layout/rules.py` measures the latch-up tie distance and the wide-metal spacing rules on it (`make rules`). The extraction finds 2.48 pF of wiring in all. MID sees 51 fF to TOP and 47 fF to VSS from its wiring, which TOP guards, and under 0.1 fF to VDD. The n-well of the lower divider half sits at MID, and its junction capacitance to the substrate is not in the extracted netlist.
 
 ## Using the project
 
