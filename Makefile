@@ -1,8 +1,11 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+JOBS ?= 8
+SAMPLES ?= 300
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DATASHEET_BENCHES := model line psrr noise power_up dead_start
 
-.PHONY: all typical test layout picture rules check clean
+.PHONY: all typical test layout picture rules datasheet check clean
 
 all: typical
 
@@ -21,6 +24,18 @@ picture: layout
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/ennor.gds --top ennor
+
+# signoff sim also exits with 1 when a row misses its limit, as model_tracking does at fast,
+# so only a higher status stops here, and plots.py refuses a run that failed
+datasheet: layout
+	@for bench in $(DATASHEET_BENCHES); do \
+		echo "signoff sim $$bench"; \
+		$(SIGNOFF) sim signoff/ennor.toml $$bench --corner tt,slow,fast --out build/datasheet/$$bench -j $(JOBS); \
+		status=$$?; [ $$status -le 1 ] || exit $$status; \
+	done
+	$(SIGNOFF) sim signoff/ennor.toml mismatch --corner tt --samples $(SAMPLES) --out build/datasheet/mismatch -j $(JOBS); \
+		status=$$?; [ $$status -le 1 ] || exit $$status
+	$(PYTHON) doc/plots.py
 
 check: test rules
 	@for config in $(CONFIGS); do \

@@ -10,7 +10,7 @@
 | `layout/` | `ennor.py`, which draws the reference, `picture.py`, which renders it, and `rules.py`, the project's own measurement of two of the kit's layout rules |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `tests/` | tests of the project's own measurements, of the model and its bench, of the seed generator and of the layout rules; `cases/` holds their inputs, `faults/` the planted faults |
-| `doc/` | the design review table and the record of design failures |
+| `doc/` | the design review table, the record of design failures, the crossing runs and `plots.py`, which draws the datasheet plots |
 
 ## Working on a bench
 
@@ -144,6 +144,25 @@ DRC, LVS and the rows on the extracted netlist are judged by `signoff run signof
 ## Measurements
 
 `benches/measure.py` is product code. Every function that it adds gets a test in `tests/test_measure.py` with a signal of known answer, tight enough to catch a factor of 2 or a swapped edge or sign, unequal values in both orders wherever it picks a worst, and a missing or garbled input, which must fail. Run them with `make test`.
+
+## Datasheet plots
+
+`make datasheet` draws the plots of the datasheet into `doc/`. It builds the layout, runs model, line, psrr, noise, power_up and dead_start at tt, slow and fast, each into its own folder `build/datasheet/BENCH`, runs 300 mismatch samples at tt into `build/datasheet/mismatch`, and then calls `doc/plots.py`. `JOBS` sets the cores that signoff uses (8 by default), and `SAMPLES` the number of mismatch samples. The script needs matplotlib.
+
+| Plot | Contents | Bench |
+|---|---|---|
+| `vref_temperature.png` | VREF over 0 to 70 C, the extracted reference solid and the model dashed | model |
+| `vref_supply.png` | VREF over 1.08 to 1.32 V | line |
+| `psrr.png` | PSRR from 1 Hz to 100 kHz, at 0 and 70 C at each corner | psrr |
+| `noise.png` | output noise density at VREF from 0.05 to 20 Hz | noise |
+| `startup.png` | VREF over the first 3 ms after the supply ramp and after the release of the dead state | power_up, dead_start |
+| `vref_mismatch.png` | histogram of VREF over the mismatch samples, with their mean and sigma | mismatch |
+
+The psrr bench keeps the temperatures of its row even when the corners are given on the command line, so its plot has two curves for each corner. `spec/values.csv` of a mismatch run holds only the sigma over the mean, so the script takes the VREF of each sample from its `post.log` and checks that their sample sigma over the mean matches the value that signoff judged.
+
+Each plot carries a note with its run folders, benches, corners and netlist. The netlist is given as `spec/values.csv` reports it, followed by the cells that `cells.spice` marks as extracted. Every datasheet bench but model, the mismatch samples included, runs on the extracted top level. model reads the whole reference from the extracted top level too, but signoff reports it as a schematic run, because the blocks come from their schematics.
+
+signoff sim exits with 1 whenever a row misses its limit, as model_tracking does at fast, so the target goes on after that status and leaves failed runs to the script. The script reads and checks every run before it draws anything. A missing run folder, data file or column, a field that is not a number, a run that left no figure in `spec/values.csv`, or a run that does not cover what its plot shows ends it with exit status 1, and no plot is written. Commit the plots after a full run.
 
 ## Layout rules
 
