@@ -149,6 +149,12 @@ Typical values are at tt, 1.2 V and 27 C. Minimum and maximum values are taken o
      -
      - dB
      - psrr, crossings, extracted
+   * - Supply rejection, least from 1 Hz to 100 kHz (near 4 kHz)
+     - 16.2
+     -
+     -
+     - dB
+     - psrr, datasheet, tt, slow and fast at 0 and 70 C, extracted
    * - Output noise, 0.1 to 10 Hz, estimated from .noise
      - 73.3
      - 81.3
@@ -251,7 +257,7 @@ VREF over supply at tt, slow and fast, extracted.
 
 .. image:: psrr.png
 
-Supply rejection over frequency at tt, slow and fast, extracted.
+Supply rejection over frequency at tt, slow and fast, each at 0 and 70 C, extracted.
 
 .. image:: noise.png
 

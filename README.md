@@ -79,11 +79,11 @@ The rows from dead_start on are the project's own. The model rows are judged at 
 
 ## Using the project
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy and pytest runs the measurements and their tests, and its klayout module draws the layout. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy and pytest runs the measurements, the model and their tests, and its klayout module draws the layout. matplotlib draws the plots of the datasheet. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
     make          # the layout, then the extracted reference at typical: VREF, supply current, temperature coefficient
     make check    # the tests, the layout and its rule measurement, signoff run on each configuration in signoff/, the pending list
 
-`.ci/run` installs what the project uses and runs `make check`. `DEVELOPERS.md` describes the benches and the measurements, `doc/design_review.rst` the reviews of the plan, of the first cut, of the start-up change and of the bias rework, `doc/crossings.rst` the crossing runs, and `doc/failures.rst` the design failures met on the way.
+`make datasheet` runs the benches of the datasheet and draws its plots into `doc/` (about 10 minutes on 8 cores). `.ci/run` installs what the project uses and runs `make check`. `doc/datasheet.rst` is the product's datasheet. `DEVELOPERS.md` describes the benches, the measurements and the model, `doc/design_review.rst` the reviews of the plan, of the first cut, of the start-up changes, of the bias rework and of the drawn reference, `doc/crossings.rst` the crossing runs, and `doc/failures.rst` the design failures met on the way.
