@@ -87,7 +87,7 @@ VG0 and eta are fitted values, not the card's gap and saturation-current exponen
 
 Each run seeds its operating point from a 3 ms ramp as the other benches do and ends with a sweep of the temperature from 0 to 70 C in 5 C steps. Before its sweep, a block run takes the gain from its feed by a step of 1 mV each way. It then shifts the threshold (`delvto`) of every device of its blocks and of the bias block by 1 mV each way, and the emitter area of every npn13G2 by 2%, one device at a time, and runs `.noise` at its output from 0.1 to 10 Hz with a summary at every point. The gains of the later runs carry each run's output to VREF.
 
-The mismatch sigma of VREF is Pelgrom's law applied to each device. A device's shift of VREF is the sum over every run that holds it, so a device of the bias acts through all the blocks at once. Its threshold sigma is A_VT over the square root of its gate area, with 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos. The kit's current-factor terms (0.5% um and 0.33% um) and its width and length sigmas (4 nm and 2 nm) are referred to the gate through gm/Id at the run's operating point, and each npn13G2 has a 10% area sigma. At tt the model gives 4.84 mV, 0.87% of VREF, against 0.83% over 300 schematic samples, and the sensitivities agree within 2% with shifts of the same devices in the whole reference.
+The mismatch sigma of VREF is Pelgrom's law applied to each device. A device's shift of VREF is the sum over every run that holds it, so a device of the bias acts through all the blocks at once. Its threshold sigma is A_VT over the square root of its gate area, with 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos. The kit's current-factor terms (0.5% um and 0.33% um) and its width and length sigmas (4 nm and 2 nm) are referred to the gate through gm/Id at the run's operating point, and each npn13G2 has a 10% area sigma. At tt the model gives 4.84 mV, 0.87% of VREF, against 0.82% over the 300 extracted samples of `make datasheet`, and the sensitivities agree within 2% with shifts of the same devices in the whole reference.
 
 The noise of each device at each run output is referred to VREF by the gain of that output. The densities of one device from several runs add in amplitude with the sign of its threshold shift in each run, because every transfer is real so far below the loop bandwidths, and devices add in power. At tt the bench gives 81.3 uVrms, as the noise bench does, of which 69.0 uVrms come from the bias block and 20 to 23 uVrms from each stage.
 
@@ -194,7 +194,7 @@ A planted fault is a patch in `tests/faults/` whose first lines say that it is a
 |---|---|---|
 | `injector_gate_vss.patch` | the injector gates tied to VSS, so the start-up never injects | `startup`, `tc_box` |
 | `divider_one_well.patch` | the lower divider half drawn in the upper half's n-well | LVS |
-| `stage_diode_five_fingers.patch` | the PMOS stage diode drawn with five fingers, a density ratio of 5 | `model_tc`, 461 ppm/C at tt |
+| `stage_diode_five_fingers.patch` | the PMOS stage diode drawn with five fingers, a density ratio of 5 | `model_tc`, 460 ppm/C at tt |
 
 ## Pending items
 
