@@ -25,8 +25,8 @@ Results
      - 0.61
      - 1.34
      - 0.61
-     - 54.9
-     - 55.4
+     - 55.2
+     - 55.5
      - 83.6
      - 75.5
      - 0.35
@@ -36,7 +36,7 @@ Results
      - 1.56
      - 0.43
      - 54.9
-     - 55.6
+     - 55.9
      - 91.1
      - 76.2
      - 0.32
@@ -45,8 +45,8 @@ Results
      - 0.60
      - 0.81
      - 0.60
-     - 53.6
-     - 59.6
+     - 53.7
+     - 59.5
      - 83.6
      - 75.5
      - 0.35
@@ -55,8 +55,8 @@ Results
      - 0.44
      - 0.75
      - 0.43
-     - 53.6
-     - 59.3
+     - 53.7
+     - 59.8
      - 91.1
      - 76.2
      - 0.32
@@ -66,7 +66,7 @@ Results
      - 0.54
      - 0.46
      - 77.1
-     - 57.5
+     - 58.1
      - 73.3
      - 82.0
      - 0.44
@@ -76,7 +76,7 @@ Results
      - 0.49
      - 0.52
      - 77.1
-     - 53.1
+     - 53.4
      - 81.3
      - 80.9
      - 0.49
@@ -86,7 +86,7 @@ Results
      - 0.46
      - 0.47
      - 79.0
-     - 59.4
+     - 60.1
      - 73.3
      - 82.0
      - 0.44
@@ -95,8 +95,8 @@ Results
      - 0.55
      - 0.41
      - 0.52
-     - 79.0
-     - 52.9
+     - 78.9
+     - 53.2
      - 81.2
      - 80.8
      - 0.48
@@ -105,7 +105,7 @@ The power-up bench at the same eight corners gave VREF between 0.555 and 0.566 V
 
 The follower leaves its budgets of the plan at ff. Its DC gain is 20.9 to 22.7 dB, its offset -3.1 to -5.1 mV and its divider current 4.7 to 7.2% of the tail. VREF takes the offset at half its size, and the tempco runs include it. At ss the offset is 0.08 to 1.17 mV and the divider current 0.26 to 0.34% of the tail.
 
-At sf and fs, each at 1.08 V and 70 C with wcs passives and at 1.32 V and 0 C with bcs passives, the extracted reference settled from the dead state in 0.40 to 0.53 ms, and its operating point gave psrr of 55.0 to 61.6 dB, tc of 7.1 to 45.6 ppm/C, line regulation of 0.25 to 0.36 %/V and noise of 77 to 87 uVrms.
+At sf and fs, each at 1.08 V and 70 C with wcs passives and at 1.32 V and 0 C with bcs passives, the extracted reference settled from the dead state in 0.40 to 0.53 ms, and its operating point gave psrr of 55.5 to 61.7 dB, tc of 7.1 to 45.5 ppm/C, line regulation of 0.25 to 0.36 %/V and noise of 77 to 87 uVrms.
 
 Mismatch
 --------

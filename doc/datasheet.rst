@@ -122,7 +122,7 @@ Typical values are at tt, 1.2 V and 27 C. Minimum and maximum values are taken o
    * - Temperature coefficient, 0 to 70 C, box method
      -
      - 5.3
-     - 79.0
+     - 78.9
      - ppm/C
      - tempco, sign-off and crossings, extracted
    * - Temperature coefficient by the model
@@ -144,8 +144,8 @@ Typical values are at tt, 1.2 V and 27 C. Minimum and maximum values are taken o
      - %/V
      - line, sign-off and crossings, extracted
    * - Supply rejection at 100 Hz
-     - 52.9
-     - 59.3
+     - 53.2
+     - 59.8
      -
      - dB
      - psrr, crossings, extracted

@@ -363,7 +363,7 @@ The drawn reference was run on a clean clone at its own corners and at further c
      - psrr at sf, 1.08 V, 70 C, wcs: no operating point, with a NaN at the first npn13G2. The extracted netlist runs the kit's self-heating, the schematic ran without it.
      - high
      - Both netlists run the kit's default npn13G2. The start-up driver's leakage-held middle node, which stalled the operating point, is gone.
-     - psrr, tempco, line and noise at sf and fs crossings (psrr 56.5 dB at sf, 1.08 V, 70 C, extracted)
+     - psrr, tempco, line and noise at sf and fs crossings (psrr 56.9 dB at sf, 1.08 V, 70 C, extracted)
    * - 57
      - buffer_loop at ff, 1.32 V, 0 C: divider current 5.98% of the tail and offset -3.64 mV, beyond the figures of the pending plan budgets.
      - medium

@@ -96,7 +96,7 @@ Each failure met while the first cut was designed, with its cause and the fix th
      - Each hold is a conductance of 1 mS that falls to zero over 10 us.
    * - With the npn13G2 at the kit's self-heating, the extracted reference had no operating point at sf, 1.08 V, 70 C with wcs passives, so tempco, line, psrr and noise failed there.
      - The middle node of the start-up driver's two series PMOS was held only by the leakage of two off devices, about 1e-14 S. A 1 pS shunt on every node moved it by 0.43 V. The first Newton step also reports a NaN at the npn13G2 thermal node at every corner, which the following gmin steps recover from.
-     - The driver is one 0.15 um by 50 um PMOS. The operating point converges at the three corners and at the twelve crossings, sf and fs among them (psrr 56.5 dB at sf, 1.08 V, 70 C on the extracted netlist). On the extracted netlist VREF stayed within 1 mV and tc_box within 0.2 ppm/C of the runs before at tt, slow and fast (5.4, 14.4 and 50.4 ppm/C).
+     - The driver is one 0.15 um by 50 um PMOS. The operating point converges at the three corners and at the twelve crossings, sf and fs among them (psrr 56.9 dB at sf, 1.08 V, 70 C on the extracted netlist). On the extracted netlist VREF stayed within 1 mV and tc_box within 0.2 ppm/C of the runs before at tt, slow and fast (5.4, 14.4 and 50.4 ppm/C).
    * - From the held dead state the reference settled 2.09 ms after the release at slow and 2.22 ms at ss, 1.08 V, 0 C on the schematic, and 2.51 ms at slow on the extracted netlist.
      - The injection that follows the release stopped once NG reached 0.12 to 0.23 V, where the PG copy in the detector already outweighs its NMOS stack. The loop was then left at about 4% of I_U and grew on its own against 7 pF on NG for over 1 ms. On the extracted netlist 16 fF from the injector gate trunk pulled the start-up node 0.1 V below VSS when the gate fell.
      - Attempt 1: a detector stack of a quarter of the gate area gave 1.54 ms on the schematic and 2.95 ms on the extracted netlist, and its shorter devices raised the start-up current after start at fast from 0.85 to 1.36 nA. Attempt 2: a pull-down of a third of the strength gave 0.96 ms but 1.69 nA after start and 2% of I_U drawn from NG. Attempt 3: a three times longer driver sink on NG gave 0.78 ms but doubled the start-up's gate current on NG to 1.9% of I_U. Attempt 4: a pull-down gated at two diode drops of a PG copy gave 1.27 ms but a restart of 4.6 ms at slow. Attempt 5: a series NMOS on the detector output in the pull-down gave 0.53 ms but a bias start-up of 1.5 ms at slow. Fix: a 7 um by 7 um MIM capacitor on the injector gate holds the injection for a few hundred microseconds after the detector lets go, and the start-up node's trunk has VDD beside it. The dead-state start-up takes at most 1.05 ms on the schematic and 0.61 ms on the extracted netlist at the corners and crossings, and the start-up current after start stays at 0.85 nA at fast.
