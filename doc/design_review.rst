@@ -350,36 +350,41 @@ The drawn reference was run on a clean clone at its own corners and at further c
      - Fix
      - Covered by
    * - 54
+     - tempco, line, psrr, power_up, buffer_loop, restart, bias_start and gate_share at sf and fs and at the crossings, power-up after 100 us and 10 ms ramps, and supply dips to 0, 0.3 and 0.7 V for 100 us and 2 ms.
+     - note
+     - None. Every figure was within its row, apart from the cases below. Rerun on the present design, extracted, at tt, slow, fast, ss, 1.08 V, 70 C and ff, 1.08 V, 0 C: a 100 us ramp settles in 0.41 to 0.64 ms, a 10 ms ramp is settled at its end, and dips to 0, 0.3 and 0.7 V for 100 us and 2 ms restart in 0.12 to 0.52 ms.
+     - the crossings document; the ramps and dips were run once outside CI
+   * - 55
      - dead_start at slow started its transient from a live state (VREF 0.364 V, 640 nA drawn, NG 0.45 V), because the operating point failed over to the transient fallback, which drops `.ic`.
      - high
      - The bench holds the dead state through conductances of its own until 3 ms and counts from the release. The measurement prints no figure unless VREF and NG are within 0.1 V of VSS at the release.
      - dead_start (dead_start); tests of the dead_start measurement
-   * - 55
+   * - 56
      - Held dead state, released with VDD steady: 2.36 ms at slow, 1.80 ms at ss, 1.32 V, 0 C. The start-up node climbed to 0.11 V in 1.5 ms while NG rested near 0.1 V.
      - high
      - Driver of one PMOS, a 7 um by 7 um hold-up capacitor on the injector gate and a VDD trunk beside the start-up node. The record is in the design failures.
      - dead_start at the corners and at the crossings: 0.41 to 0.61 ms extracted, 0.33 to 1.05 ms on the schematic
-   * - 56
+   * - 57
      - psrr at sf, 1.08 V, 70 C, wcs: no operating point, with a NaN at the first npn13G2. The extracted netlist runs the kit's self-heating, the schematic ran without it.
      - high
      - Both netlists run the kit's default npn13G2. The start-up driver's leakage-held middle node, which stalled the operating point, is gone.
      - psrr, tempco, line and noise at sf and fs crossings (psrr 56.9 dB at sf, 1.08 V, 70 C, extracted)
-   * - 57
+   * - 58
      - buffer_loop at ff, 1.32 V, 0 C: divider current 5.98% of the tail and offset -3.64 mV, beyond the figures of the pending plan budgets.
      - medium
      - None in the circuit. The pending row gives the worst crossing, 7.2% and -5.1 mV at ff, 0 C with wcs passives. VREF stays within its rows there.
      - buffer_loop at the crossings; plan_budgets in the pending list
-   * - 58
+   * - 59
      - restart at ss, 1.08 V, 70 C: 1.54 ms against 2 ms.
      - low
      - None. 1.56 ms extracted and 1.24 ms on the schematic, the largest of the restart runs.
      - restart at the crossings
-   * - 59
+   * - 60
      - 300 mismatch samples: sigma over mean 0.823%, VREF 0.544 to 0.570 V, supply current 39.8 to 78.2 nA.
      - note
      - None. The 300 samples of `make datasheet` give 0.82% on the extracted netlist, with VREF from 0.544 to 0.574 V and a supply current of 42 to 73 nA. The model gives 0.87% from Pelgrom's law, 4.1 mV of its 4.8 mV from the bias.
      - mismatch (mismatch_sigma); model (sigma_pct)
-   * - 60
+   * - 61
      - The kit's DRC deck passes an N+ strip whose far end lies 49.5 um from its tie when its near end is within reach (LU.b), and two wide lines 0.20 um apart on Metal1.
      - note
      - The pending row drc_deck_rules stands, and layout/rules.py measures both rules on the drawn reference.
@@ -388,7 +393,7 @@ The drawn reference was run on a clean clone at its own corners and at further c
 Review of the dead-state start-up change
 ----------------------------------------
 
-The start-up change (one driver PMOS in place of two, a VDD trunk beside the start-up node, and the kit's self-heating in both netlists) was reviewed from the specification, the plan and a description of the change, by hand estimates alone. The hold-up capacitor on the injector gate was added after the review, in answer to case 62. The answers give the project's runs.
+The start-up change (one driver PMOS in place of two, a VDD trunk beside the start-up node, and the kit's self-heating in both netlists) was reviewed from the specification, the plan and a description of the change, by hand estimates alone. The hold-up capacitor on the injector gate was added after the review, in answer to case 63. The answers give the project's runs.
 
 .. list-table::
    :header-rows: 1
@@ -399,47 +404,47 @@ The start-up change (one driver PMOS in place of two, a VDD trunk beside the sta
      - Severity
      - Fix
      - Covered by
-   * - 61
+   * - 62
      - ss, 1.08 V, 0 C. A dip that leaves the loop at 1.5 to 4% of I_U keeps the start-up node low through the NG pull-down, so the loop must regenerate alone, by hand in 3 to 8 ms.
      - high
-     - Run: dips to 0.5 V lasting 0.3, 1, 2, 3 and 5 ms restart in 0.28, 0.28, 0.28, 0.28 and 0.28 ms at slow, 0.34 ms at ss, 1.08 V, 70 C and 0.37 to 0.38 ms at fast (extracted). The length of the dip does not slow the restart. A state left at a few percent of I_U with the supply steady is the held dead state's, case 62.
+     - Run: dips to 0.5 V lasting 0.3, 1, 2, 3 and 5 ms restart in 0.28, 0.28, 0.28, 0.28 and 0.28 ms at slow, 0.34 ms at ss, 1.08 V, 70 C and 0.37 to 0.38 ms at fast (extracted). The length of the dip does not slow the restart. A state left at a few percent of I_U with the supply steady is the held dead state's, case 63.
      - brown_out; the longer dips were run once outside CI
-   * - 62
+   * - 63
      - The injection still stops at about 4% of I_U, so the speed-up of the single driver device rests on a few tens of mV on the detector output and the injector gate.
      - high
      - Confirmed on the schematic, where the single device alone left 2.17 ms at slow and 2.30 ms at ss, 1.08 V, 0 C. A 75 fF hold-up capacitor on the injector gate now carries the injection past that point: 0.85 and 1.05 ms on the schematic.
      - dead_start at the corners and at the crossings
-   * - 63
+   * - 64
      - The restart benches never reach a partly alive state, because shorting NG turns the pull-down off.
      - medium
-     - dead_start starts from a held state in which the start-up node is at VSS, and its injection leaves the loop partly alive. Case 61 covers dips.
+     - dead_start starts from a held state in which the start-up node is at VSS, and its injection leaves the loop partly alive. Case 62 covers dips.
      - dead_start; brown_out
-   * - 64
+   * - 65
      - The injector node inj is still held only by leakage once the loop runs, the kind of node that stalled the operating point.
      - medium
      - Run: the operating points of tempco, line, psrr and noise converge at the three corners and the twelve crossings on the extracted netlist. The node was kept, because its injector devices need it.
      - tempco, line, psrr and noise at the crossings
-   * - 65
+   * - 66
      - The tunnelling pull-up falls to about a third near 0.15 V, so by hand the detector arms 0.8 to 1 ms after the release with 70 fF on the start-up node.
      - medium
      - Run: the start-up node reaches 0.1 V 0.2 ms after the release at ss, 1.08 V, 0 C on the schematic. With 35 fF more on the node the extracted reference still settles 0.61 ms after the release there, 0.54 ms at slow and 0.42 ms at ss, 1.08 V, 70 C.
      - dead_start; the added capacitance was run once outside CI
-   * - 66
+   * - 67
      - ff, 1.32 V, 70 C. The start-up draws 0.85 nA after start against the plan's 0.5 nA.
      - medium-low
      - None. The figure is unchanged by the change and stays in the pending plan budgets.
      - bias_start (idd_na)
-   * - 67
+   * - 68
      - The description gave I_U as 2 nA and the pull-down as 2.5 nA at fast, which disagree.
      - low
      - I_U is 4.0 to 4.4 nA at fast (model bench, iq_na 4.42 nA), so the pull-down's 0.6 I_U is about 2.5 nA.
      - model (iq_na)
-   * - 68
+   * - 69
      - The VDD trunk couples supply steps into the start-up node, about 0.6 of the step by hand.
      - low
      - Run: steps of the supply from 1.08 to 1.32 V and back in 1 us, on the extracted netlist at slow, at ss, 1.08 V, 70 C and at ff, 1.08 V, 0 and 70 C. The injector gate rises at most 47 mV, far below the level that injects, and VREF moves up to 19 mV above and 27 mV below its level for a moment and settles back within 0.1 mV of it.
      - steps run once outside CI
-   * - 69
+   * - 70
      - Self-heating raises the npn13G2 by about 10 uK at 2.5 nW and changes no figure.
      - note
      - None.
