@@ -11,8 +11,10 @@ import numpy as np
 # the root goes ahead of this script's folder, so that the package model is found and not this file
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches"))
 
 import model  # noqa: E402
+from measure import IDD_MAX, IDD_MIN, VBE_MAX, VBE_MIN, VREF_MAX, VREF_MIN  # noqa: E402
 from model import Contribution, Device, ModelError  # noqa: E402
 
 # temperature sweep, seed run and noise band
@@ -27,15 +29,9 @@ THRESHOLD_SHIFT = 1e-3
 AREA_SHIFT = 0.02
 FEED_SHIFT = 1e-3
 
-# working windows
-VBE_MIN = 0.30
-VBE_MAX = 0.70
+# working windows, beside those of the other benches
 IQ_MIN = 1e-9
 IQ_MAX = 30e-9
-VREF_MIN = 0.40
-VREF_MAX = 0.70
-IDD_MIN = 20e-9
-IDD_MAX = 400e-9
 BLOCK_IDD_MIN = 5e-9
 PAIR_CURRENT_MIN = 0.1e-9
 
