@@ -257,21 +257,25 @@ def power_up(directory):
     return settled("power_up.dat", data, vref, figures)
 
 
-def dead_start(directory):
-    data = read_table(directory, "dead_start.dat", ["time", "vref", "idd", "vdd", "hold", "ng"])
-    time, hold, vdd = data["time"], data["hold"], data["vdd"]
-    check_order(time, "dead_start.dat time", strict=False)
-
+def hold_release(data, name):
     # the bench holds the lines while its control is above half its height
+    time, hold = data["time"], data["hold"]
+    check_order(time, f"{name} time", strict=False)
     level = CLAMP_LEVEL * hold.max()
     if hold.max() <= 0 or hold[0] < level:
-        raise MeasureError("dead_start.dat: the hold is not closed at the start")
+        raise MeasureError(f"{name}: the hold is not closed at the start")
     low = np.nonzero(hold < level)[0]
     if low.size == 0:
-        raise MeasureError("dead_start.dat: the hold never opens")
+        raise MeasureError(f"{name}: the hold never opens")
     if np.any(hold[low[0]:] >= level):
-        raise MeasureError("dead_start.dat: the hold closes again after its release")
-    release = crossing(time, hold, low[0], level)
+        raise MeasureError(f"{name}: the hold closes again after its release")
+    return crossing(time, hold, low[0], level)
+
+
+def dead_start(directory):
+    data = read_table(directory, "dead_start.dat", ["time", "vref", "idd", "vdd", "hold", "ng"])
+    time, vdd = data["time"], data["vdd"]
+    release = hold_release(data, "dead_start.dat")
 
     steady = time >= release - BEFORE_DIP
     if vdd[-1] <= 0 or np.min(vdd[steady]) < STEADY_LEVEL * vdd[-1]:

@@ -163,24 +163,25 @@ def place(cells, lines, placement, prefix="", ports=None, block=None):
             place(cells, cell["devices"], placement, f"{name}.", dict(zip(cell["ports"], map(full, local))), owner)
 
 
+def read_cells(path, what):
+    try:
+        return subcircuits(path.read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read {what}: {error.strerror}")
+
+
 def read_netlists(netlist):
     """The cells of the netlist from signoff, and the schematic of every block that it lacks.
 
     A configuration that lists the drawn top level alone gives its extracted netlist and nothing else."""
-    try:
-        cells = subcircuits(netlist.read_text())
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist: {error.strerror}")
+    cells = read_cells(netlist, "the netlist")
     if TOP not in cells:
         raise BenchError(f"the netlist holds no {TOP}")
     includes = [netlist]
     for block in BLOCK_CELLS:
         if block not in cells:
             path = ROOT / "cells" / f"{block}.spice"
-            try:
-                found = subcircuits(path.read_text())
-            except OSError as error:
-                raise BenchError(f"cannot read {path.name}: {error.strerror}")
+            found = read_cells(path, path.name)
             if block not in found:
                 raise BenchError(f"{path.name} holds no {block}")
             cells[block] = found[block]

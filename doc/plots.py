@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import NUMBER, MeasureError, read_table  # noqa: E402
+from measure import NUMBER, MeasureError, hold_release, read_table  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -29,7 +29,6 @@ NOTE_SIZE = 6
 
 # start-up window, from the ramp or from the release
 STARTUP_WINDOW = 3e-3
-RELEASE_LEVEL = 0.5
 
 # relative agreement of the samples' sigma over mean with the figure that signoff judged
 SIGMA_TOLERANCE = 1e-4
@@ -152,26 +151,25 @@ def note(benches, corners):
             f"{names} at {', '.join(corners)}, {'; '.join(netlists)}")
 
 
-def temperature_data(runs):
-    bench = Bench(runs, "model")
+def corner_tables(runs, name, columns, positives=()):
+    bench = Bench(runs, name)
     curves = {}
     for corner in CORNERS:
         folder = bench.run(corner)
-        data = table(folder, "model.dat", ["temp", "vref_model", "vref_whole"])
-        rising(data["temp"], f"{folder}/model.dat temp")
+        data = table(folder, f"{name}.dat", columns)
+        rising(data[columns[0]], f"{folder}/{name}.dat {columns[0]}")
+        for column in positives:
+            positive(data[column], f"{folder}/{name}.dat {column}")
         curves[corner] = data
     return bench, curves
+
+
+def temperature_data(runs):
+    return corner_tables(runs, "model", ["temp", "vref_model", "vref_whole"])
 
 
 def line_data(runs):
-    bench = Bench(runs, "line")
-    curves = {}
-    for corner in CORNERS:
-        folder = bench.run(corner)
-        data = table(folder, "line.dat", ["vdd", "vref", "idd"])
-        rising(data["vdd"], f"{folder}/line.dat vdd")
-        curves[corner] = data
-    return bench, curves
+    return corner_tables(runs, "line", ["vdd", "vref", "idd"])
 
 
 def variant_label(corner, folder):
@@ -198,29 +196,7 @@ def psrr_data(runs):
 
 
 def noise_data(runs):
-    bench = Bench(runs, "noise")
-    curves = {}
-    for corner in CORNERS:
-        folder = bench.run(corner)
-        data = table(folder, "noise.dat", ["frequency", "onoise"])
-        rising(data["frequency"], f"{folder}/noise.dat frequency")
-        positive(data["frequency"], f"{folder}/noise.dat frequency")
-        positive(data["onoise"], f"{folder}/noise.dat onoise")
-        curves[corner] = data
-    return bench, curves
-
-
-def release_time(data, where):
-    time, hold = data["time"], data["hold"]
-    level = RELEASE_LEVEL * hold.max()
-    if hold.max() <= 0 or hold[0] < level:
-        raise PlotError(f"{where}: the hold is not closed at the start")
-    low = np.nonzero(hold < level)[0]
-    if low.size == 0:
-        raise PlotError(f"{where}: the hold never opens")
-    index = low[0]
-    fraction = (hold[index - 1] - level) / (hold[index - 1] - hold[index])
-    return time[index - 1] + fraction * (time[index] - time[index - 1])
+    return corner_tables(runs, "noise", ["frequency", "onoise"], positives=["frequency", "onoise"])
 
 
 def startup_data(runs):
@@ -235,7 +211,10 @@ def startup_data(runs):
 
         folder = dead_start.run(corner)
         data = table(folder, "dead_start.dat", ["time", "vref", "idd", "vdd", "hold", "ng"])
-        release = release_time(data, f"{folder}/dead_start.dat")
+        try:
+            release = hold_release(data, f"{folder}/dead_start.dat")
+        except MeasureError as error:
+            raise PlotError(str(error))
         covered(data["time"], release, f"{folder}/dead_start.dat")
         releases[corner] = (data, release)
     return (power_up, dead_start), ramps, releases

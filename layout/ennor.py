@@ -68,11 +68,10 @@ TIERS = [
 LAST_NETS = ['TOP', 'MID', 'VSS']
 GUARDS = {'MID': 'TOP', 'xstart.su': 'VDD'}
 
-# the start-up node goes first with VDD beside it, so that no swinging net couples to it.
-# 16 fF from the injector gate, which falls as the loop comes up, pulled the node 0.1 V
+# the start-up node goes first with its VDD guard beside it, so that no swinging net couples
+# to it. 16 fF from the injector gate, which falls as the loop comes up, pulled the node 0.1 V
 # below VSS and held a dead start at slow past 2 ms
 FIRST_NETS = ['xstart.su', 'xstart.g']
-SHIELDS = {'xstart.su': 'VDD'}
 
 # layers and rules (um)
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -379,10 +378,10 @@ def order(nets):
             return (-2, FIRST_NETS.index(net), net)
         return (LAST_NETS.index(net) if net in LAST_NETS else -1, 0, net)
     ordered = sorted(nets, key=rank)
-    for net, shield in SHIELDS.items():
-        if net in ordered and shield in ordered:
-            ordered.remove(shield)
-            ordered.insert(ordered.index(net) + 1, shield)
+    for net in FIRST_NETS:
+        if net in ordered and GUARDS.get(net) in ordered:
+            ordered.remove(GUARDS[net])
+            ordered.insert(ordered.index(net) + 1, GUARDS[net])
     return ordered
 
 

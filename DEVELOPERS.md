@@ -135,7 +135,7 @@ The wiring is one scheme throughout:
 
 MID is a node of about 0.5 Gohm. Its trunks and bus line lie between one of TOP and one of VSS, and a TOP trunk runs beside it where no device needs TOP, so its wiring couples about equally to TOP and VSS and no supply net runs beside it. `signoff extract signoff/ennor_layout.toml ennor` gives the extracted netlist in a few seconds, and the capacitors on `mid` in `build/extracted/ennor.spice` show the balance.
 
-Trunks and bus lines follow the order of their net names, except that MID and its guards come last and the start-up node and the injector gate come first (`FIRST_NETS`), with a VDD trunk between them (`SHIELDS`). The detector output and the injector gate swing against the start-up node while the start-up fires. Beside it, the detector output more than doubled the restart time at slow on the extracted netlist, and the injector gate pulled it 0.1 V below VSS and held the dead-state start-up at slow past 2 ms.
+Trunks and bus lines follow the order of their net names, except that MID and its guards come last and the start-up node and the injector gate come first (`FIRST_NETS`), with the start-up node's VDD guard (`GUARDS`) between them. The detector output and the injector gate swing against the start-up node while the start-up fires. Beside it, the detector output more than doubled the restart time at slow on the extracted netlist, and the injector gate pulled it 0.1 V below VSS and held the dead-state start-up at slow past 2 ms.
 
 `make picture` renders the drawing into `doc/ennor_layout.png` with `layout/picture.py`.
 
