@@ -3,12 +3,12 @@ bias_start: current reference start-up from a 10 us supply ramp
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1k
 
-xbias vdd 0 pg pc ng ennor_bias
+xbias vdd 0 pg pc ng vr 0 vdd ennor_bias
 
 * start-up, with a meter on the current that it drives into NG and on its own supply
 vstart vdd vdds 0
 vinj ngs ng 0
-xstart vdds 0 pg pc ngs ennor_start
+xstart vdds 0 pg pc ngs vr alive ennor_start
 
 * mirror loads
 * the five cascoded I_U sources of the reference, with the first branch measured
@@ -45,7 +45,7 @@ xlpd lk lk vdd vdd sg13_lv_pmos w=10u l=2u
 * them. it reads the current that the start-up drives into NG once it has fired
 vrsup rsup 0 {vdd}
 vrng rng 0 0
-xprobe rsup 0 rsup rsup rng ennor_start
+xprobe rsup 0 rsup rsup rng rng probe_alive ennor_start
 
 .control
 save i(vibias) i(vinj) i(vstart) i(vrng)

@@ -6,8 +6,8 @@ ENNOR follower loop gain with its divider and first-stage load
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup sup vcc 1k
 
-xbias vcc 0 pg pc ng ennor_bias
-xstart vcc 0 pg pc ng ennor_start
+xbias vcc 0 pg pc ng vr 0 vcc ennor_bias
+xstart vcc 0 pg pc ng vr alive ennor_start
 xctat vcc 0 pg pc vbe ennor_ctat
 
 * loop probe at the inverting input

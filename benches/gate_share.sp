@@ -3,6 +3,7 @@ ENNOR gate current on each bias line against the current that sets the line
 * the include places the blocks of the top level itself, so that every device keeps its
 * name whatever netlist the top level would come from
 .include benches/gate_share_seeds.inc
+.include benches/normal_mode.inc
 
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup sup vcc 1k

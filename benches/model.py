@@ -68,8 +68,10 @@ DEVICE_COLUMNS = ["width", "length", "gm", "ids", "plus", "minus", "plus_idd", "
 SUPPLY = """vsup sup 0 dc {{vdd}}{ac} pwl(0 0 10u {{vdd}})
 rsup sup vcc 1k"""
 
-BIAS = """xbias vcc 0 pg pc ng ennor_bias
-xstart vcc 0 pg pc ng ennor_start"""
+BIAS = """xbias vcc 0 pg pc ng vr 0 vcc ennor_bias
+xstart vcc 0 pg pc ng vr alive ennor_start"""
+
+WHOLE = "xdut vcc 0 out alive fast slope0 slope1 slope2 slope3 curv0 curv1 curv2 ennor"
 
 FEED = """* feed at the model's level of this input
 bfeed level 0 v = {level}
@@ -266,7 +268,7 @@ def stage_deck(index, level):
 
 
 def whole_deck():
-    circuit = "\n".join([SUPPLY.format(ac=""), "xdut vcc 0 out ennor", LOAD])
+    circuit = "\n".join([SUPPLY.format(ac=""), WHOLE, (ROOT / "benches/normal_mode.inc").read_text(), LOAD])
     probes = {"output": "v(out)", "idd": "-i(vsup)"}
     return Deck("model_whole", "ENNOR model: the whole reference", circuit, "out", probes)
 

@@ -11,7 +11,7 @@ MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 TOP_NETS = {"vdd": "vcc", "vss": "0", "vref": "out"}
 
 # gate lines read by gate_share, as its deck names them
-GATE_LINES = {"ng": "ng", "pg": "pg", "pc": "pc", "vr": "xbias.vr"}
+GATE_LINES = {"ng": "ng", "pg": "pg", "pc": "pc", "vr": "vr"}
 
 
 def joined_lines(path):
@@ -147,7 +147,7 @@ def generate(root):
     cells = read_cells(root / "cells")
     if TOP not in cells:
         raise SystemExit(f"seeds: no subcircuit {TOP} in cells/")
-    ports = [TOP_NETS[port] for port in cells[TOP]["ports"]]
+    ports = [TOP_NETS.get(port, port) for port in cells[TOP]["ports"]]
     nets, _ = nets_of(cells, [("xdut", TOP, ports)], ["vcc", "out"])
 
     # buffer_loop places some blocks at its own top level

@@ -4,7 +4,8 @@ ENNOR power-up from a 1 ms supply ramp
 
 vsup sup 0 pwl(0 0 1m {vdd})
 rsup sup vcc 1k
-xdut vcc 0 out ennor
+xdut vcc 0 out alive fast slope0 slope1 slope2 slope3 curv0 curv1 curv2 ennor
+.include benches/normal_mode.inc
 
 * load: 2 pF and one comparator input gate
 cload out 0 2p

@@ -34,7 +34,11 @@ STACKS = {
         'xqs',
     ],
     'ennor_start': [
-        'xdb xdd xpu | xda1 xda2 xdc xpd xipg xipc xinj | xkick~ xgh',
+        'xdb xdd xpu xap1 xap2 | xda1 xda2 xdc xpd xipg xipc xinj | xkick~ xgh',
+        'xdr xdrr | xan1 xan2a xan2b',
+    ],
+    'ennor_input': [
+        'xp1 xp2 | xn1a xn1b xn2',
     ],
     'ennor_ctat': [
         'xpq xpqc | xq1+xq2+xq3+xq4',
@@ -60,6 +64,7 @@ TIERS = [
     ['xbias', 'xstart'],
     ['xctat', 'xbuf', 'xdiv', 'xs1'],
     ['xs2', 'xs3', 'xs4'],
+    ['xfast', 'xslope0', 'xslope1', 'xslope2', 'xslope3', 'xcurv0', 'xcurv1', 'xcurv2'],
 ]
 
 # MID, at about 0.5 Gohm, is wired between a TOP trunk and a VSS trunk in every channel
@@ -204,10 +209,13 @@ def mos_unit(layout, model, finger, length, nets, bulk):
     drain, gate, source = nets[:3]
     unit = Unit(kind, bulk, max(b.right for b in layout.shapes(cell, ACTIV)), low, high, None)
     pad = poly.left
+    # a gate shorter than the contact pad gets its pad above the active area, because the
+    # pad would otherwise widen the gate over the drain
+    foot = top - 0.2 if length >= 0.3 else max(b.top for b in layout.shapes(cell, ACTIV)) + 0.1
 
     def draw(x, y):
         layout.place(cell, x, y)
-        layout.box(GATPOLY, x + pad, y + top - 0.2, x + pad + 0.3, y + top + 0.48)
+        layout.box(GATPOLY, x + pad, y + foot, x + pad + 0.3, y + top + 0.48)
         layout.box(CONT, x + pad + 0.07, y + top + 0.25, x + pad + 0.23, y + top + 0.41)
         if kind == 'pmos':
             layout.box(PSD, x + pad - 0.2, y + top, x + pad + 0.5, y + top + 0.66)

@@ -35,7 +35,7 @@ def test_generated_first_line_names_generator():
 
 def test_seed_nets_follow_hierarchy():
     text = seeds.generate(CASE)[CASE / "benches" / "seeds.inc"]
-    nets = ["vcc", "out", "xdut.pg", "xdut.pc", "xdut.ng", "xdut.xbias.p3", "xdut.xbias.x", "xdut.xbias.vr"]
+    nets = ["vcc", "out", "xdut.pg", "xdut.pc", "xdut.ng", "xdut.vr", "xdut.xbias.p3", "xdut.xbias.x"]
     assert word_lists(text)["seed_nets"] == nets
     pairs = [f"v({net})={{s{index}}}" for index, net in enumerate(nets)]
     nodesets = " ".join(line[9:] for line in text.splitlines() if line.startswith(".nodeset "))
@@ -62,18 +62,18 @@ def test_gate_share_include_places_top_blocks(tmp_path):
     path.write_text(path.read_text().replace("xa VDD VSS NG VREF leaf", "xa VDD VSS NG VREF leaf k=2"))
     text = seeds.generate(tmp_path / "case")[tmp_path / "case" / "benches" / "gate_share_seeds.inc"]
     blocks = [line for line in text.splitlines() if line.startswith("x")]
-    assert blocks == ["xbias vcc 0 pg pc ng ennor_bias", "xa vcc 0 ng out leaf k=2"]
+    assert blocks == ["xbias vcc 0 pg pc ng vr ennor_bias", "xa vcc 0 ng out leaf k=2"]
 
 
 def test_gate_share_nets_include_deck_and_blocks():
     text = seeds.generate(CASE)[CASE / "benches" / "gate_share_seeds.inc"]
-    assert word_lists(text)["seed_nets"] == ["sup", "vcc", "out", "pg", "pc", "ng", "xbias.p3", "xbias.x",
-                                             "xbias.vr"]
+    assert word_lists(text)["seed_nets"] == ["sup", "vcc", "out", "pg", "pc", "ng", "vr", "xbias.p3",
+                                             "xbias.x"]
 
 
 def test_deck_nets_stop_at_control_block():
     text = seeds.generate(CASE)[CASE / "benches" / "buffer_loop_seeds.inc"]
-    assert word_lists(text)["seed_nets"] == ["sup", "pg", "pc", "ng", "xbias.p3", "xbias.x", "xbias.vr"]
+    assert word_lists(text)["seed_nets"] == ["sup", "pg", "pc", "ng", "vr", "xbias.p3", "xbias.x"]
 
 
 def test_long_lists_are_split_in_order():
@@ -93,7 +93,7 @@ def broken_case(tmp_path, cell, old, new):
 
 
 @pytest.mark.parametrize("cell, old, new, message", [
-    ("ennor_bias", "xmr x vr VSS", "xmr x x VSS", "xbias.vr"),
+    ("ennor_bias", "xmr x VR VSS", "xmr x x VSS", "no MOS gate on vr"),
     ("ennor", "xa VDD VSS NG VREF leaf", "xa VDD VSS NG leaf", "ports"),
     ("ennor", ".subckt ennor VDD", ".subckt other VDD", "no subcircuit ennor"),
     ("leaf", "xp OUT OUT VDD VDD", "mp OUT OUT VDD VDD", "no kind"),

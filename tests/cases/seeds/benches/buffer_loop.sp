@@ -1,7 +1,7 @@
 seeds case: blocks at the top level of a deck
 
 vsup sup 0 dc 1
-xbias sup 0 pg pc ng ennor_bias
+xbias sup 0 pg pc ng vr ennor_bias
 cw ng 0 1f
 
 .control
