@@ -36,6 +36,7 @@ DIP_LEVEL = 0.9
 BEFORE_DIP = 0.5e-3
 CLAMP_LEVEL = 0.5
 DEAD_LEVEL = 0.1
+LEVEL_TOLERANCE = 0.03
 PSRR_FREQUENCY = 100.0
 NOISE_LOW = 0.1
 NOISE_HIGH = 10.0
@@ -272,30 +273,57 @@ def hold_release(data, name):
     return crossing(time, hold, low[0], level)
 
 
-def dead_start(directory):
-    data = read_table(directory, "dead_start.dat", ["time", "vref", "idd", "vdd", "hold", "ng"])
+def held_start(name, data, state_problems):
     time, vdd = data["time"], data["vdd"]
-    release = hold_release(data, "dead_start.dat")
+    release = hold_release(data, name)
 
     steady = time >= release - BEFORE_DIP
     if vdd[-1] <= 0 or np.min(vdd[steady]) < STEADY_LEVEL * vdd[-1]:
-        raise MeasureError("dead_start.dat: vdd is not steady from 0.5 ms before the release to the end")
+        raise MeasureError(f"{name}: vdd is not steady from 0.5 ms before the release to the end")
 
-    problems = []
-    for name in ("vref", "ng"):
-        value = float(np.interp(release, time, data[name]))
-        if value > DEAD_LEVEL:
-            problems.append(f"gate: dead_start.dat {name} is {value:.3g} V at the release, "
-                            f"above {DEAD_LEVEL:g} V, so the state was not dead")
+    problems = state_problems(release)
     if problems:
         return [], problems
 
-    vref, idd, problems = final_state("dead_start.dat", data)
+    vref, idd, problems = final_state(name, data)
     figures = [("vref_v", vref), ("idd_na", idd * 1e9)]
     if problems:
-        return figures, problems + ["gate: dead_start.dat the reference did not start from the dead state"]
+        return figures, problems + [f"gate: {name} the reference did not start from the held state"]
     figures.append(("t_release_ms", release * 1e3))
-    return settled("dead_start.dat", data, vref, figures, origin=release)
+    return settled(name, data, vref, figures, origin=release)
+
+
+def dead_start(directory):
+    name = "dead_start.dat"
+    data = read_table(directory, name, ["time", "vref", "idd", "vdd", "hold", "ng"])
+
+    def not_dead(release):
+        problems = []
+        for line in ("vref", "ng"):
+            value = float(np.interp(release, data["time"], data[line]))
+            if value > DEAD_LEVEL:
+                problems.append(f"gate: {name} {line} is {value:.3g} V at the release, "
+                                f"above {DEAD_LEVEL:g} V, so the state was not dead")
+        return problems
+
+    return held_start(name, data, not_dead)
+
+
+def partial_start(directory):
+    name = "partial_start.dat"
+    data = read_table(directory, name, ["time", "vref", "idd", "vdd", "hold", "ng", "level"])
+
+    def not_held(release):
+        ng = float(np.interp(release, data["time"], data["ng"]))
+        level = float(np.interp(release, data["time"], data["level"]))
+        if abs(ng - level) > LEVEL_TOLERANCE:
+            return [f"gate: {name} ng is {ng:.3g} V at the release, not at its level of {level:.3g} V"]
+        return []
+
+    figures, problems = held_start(name, data, not_held)
+    if not problems:
+        figures.append(("ng_level_v", float(data["level"][0])))
+    return figures, problems
 
 
 def startup_slow_ramp(directory):
@@ -546,6 +574,7 @@ def gate_share(directory):
 BENCHES = {
     "power_up": power_up,
     "dead_start": dead_start,
+    "partial_start": partial_start,
     "startup_slow_ramp": startup_slow_ramp,
     "gate_share": gate_share,
     "mismatch": mismatch,

@@ -35,7 +35,7 @@ STACKS = {
     ],
     'ennor_start': [
         'xdb xdd xpu xap1 xap2 | xda1 xda2 xdc xpd xipg xipc xinj | xkick~ xgh',
-        'xdr xdrr | xan1 xan2a xan2b',
+        'xdr xdra xdrb | xan1 xan2a xan2b',
     ],
     'ennor_input': [
         'xp1 xp2 | xn1a xn1b xn2',
