@@ -5,7 +5,7 @@ SAMPLES ?= 300
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DATASHEET_BENCHES := model line psrr noise power_up dead_start
 
-.PHONY: all typical test layout picture rules datasheet check clean
+.PHONY: all typical test layout picture rules logic datasheet check clean
 
 all: typical
 
@@ -25,6 +25,12 @@ picture: layout
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/ennor.gds --top ennor
 
+logic: build/logic/ennor_ctrl_cosim.vvp
+
+build/logic/ennor_ctrl_cosim.vvp: benches/ennor_ctrl_cosim.sv rtl/ennor_ctrl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s ennor_ctrl_cosim -o $@ $^
+
 # signoff sim also exits with 1 when a row misses its limit, as model_tracking does at fast,
 # so only a higher status stops here, and plots.py refuses a run that failed
 datasheet: layout
@@ -37,7 +43,7 @@ datasheet: layout
 		status=$$?; [ $$status -le 1 ] || exit $$status
 	$(PYTHON) doc/plots.py
 
-check: test rules
+check: test rules logic
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
