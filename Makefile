@@ -27,7 +27,7 @@ rules: layout
 
 logic: build/logic/ennor_ctrl_cosim.vvp
 
-build/logic/ennor_ctrl_cosim.vvp: benches/ennor_ctrl_cosim.sv rtl/ennor_ctrl.sv
+build/logic/ennor_ctrl_cosim.vvp: benches/ennor_ctrl_cosim.sv rtl/ennor_ctrl.sv rtl/ennor_ctrl_clock_gate.sv
 	mkdir -p build/logic
 	iverilog -g2012 -s ennor_ctrl_cosim -o $@ $^
 

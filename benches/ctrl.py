@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / "ennor_ctrl.sv"]
+RTL = [ROOT / "rtl" / "ennor_ctrl.sv", ROOT / "rtl" / "ennor_ctrl_clock_gate.sv"]
 
 BENCHES = {
     "bench": (ROOT / "benches" / "ennor_ctrl_tb.sv", ["checks", "failures"]),

@@ -2,8 +2,8 @@
 
 module ennor_ctrl_tb;
 
-    localparam FAST_CYCLES = 3;
-    localparam SETTLE_CYCLES = 4;
+    parameter FAST_CYCLES = 3;
+    parameter SETTLE_CYCLES = 4;
     localparam CYCLES = 60000;
     localparam SEED = 20240607;
     localparam QUIET = 100;
@@ -109,6 +109,7 @@ module ennor_ctrl_tb;
     initial begin
         forever begin
             wait_cycles(LOAD, pick_span(LOAD, 30, 200, 3000) + 3);
+            // aim one load in four at the settle count after fast falls
             if (pick(LOAD, 0, 3) == 0) begin
                 @(negedge model_fast);
                 wait_cycles(LOAD, pick(LOAD, 0, SETTLE_CYCLES - 3));
@@ -121,8 +122,7 @@ module ennor_ctrl_tb;
         end
     end
 
-    // cycle model
-
+    // scenario counts
     integer fast_ends = 0;
     integer late_falls = 0;
     integer late_loads = 0;
@@ -130,6 +130,7 @@ module ennor_ctrl_tb;
     integer settle_loads = 0;
     integer resets = 0;
 
+    // cycle model
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             alive_seen = 4'd0;

@@ -17,6 +17,8 @@ module ennor_ctrl #(
 
     localparam LONGEST = FAST_CYCLES > SETTLE_CYCLES ? FAST_CYCLES : SETTLE_CYCLES;
     localparam WIDTH = LONGEST > 1 ? $clog2(LONGEST) : 1;
+    localparam [WIDTH-1:0] FAST_LAST = WIDTH'(FAST_CYCLES - 1);
+    localparam [WIDTH-1:0] SETTLE_LAST = WIDTH'(SETTLE_CYCLES - 1);
 
     reg alive_meta, alive_sync, alive_last;
     reg load_meta, load_sync, load_last;
@@ -25,8 +27,8 @@ module ennor_ctrl #(
     wire alive_fall = alive_last & ~alive_sync;
     wire load_rise = load_sync & ~load_last;
     wire settling = ~fast & ~ready;
-    wire fast_done = alive_sync && count == FAST_CYCLES - 1;
-    wire settle_done = count == SETTLE_CYCLES - 1;
+    wire fast_done = alive_sync && count == FAST_LAST;
+    wire settle_done = count == SETTLE_LAST;
 
     // synchronisers and edge flops
     always @(posedge clk or negedge rst_n) begin
@@ -78,7 +80,7 @@ module ennor_ctrl #(
     // counter on the gated clock
     // the count returns to zero whenever it ends or is abandoned, so the gate can stay
     // closed in every steady state
-    wire count_enable = (fast & alive_sync) | settling | (count != 0);
+    wire count_enable = (fast & alive_sync) | settling | (count != '0);
     wire count_clock;
 
     ennor_ctrl_clock_gate gate (
@@ -99,22 +101,5 @@ module ennor_ctrl #(
         else
             count <= settle_done ? 0 : count + 1'b1;
     end
-
-endmodule
-
-module ennor_ctrl_clock_gate (
-    input clk,
-    input enable,
-    output gated_clk
-);
-
-    reg enable_latched;
-
-    always_latch begin
-        if (!clk)
-            enable_latched = enable;
-    end
-
-    assign gated_clk = clk & enable_latched;
 
 endmodule

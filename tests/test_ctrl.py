@@ -86,6 +86,8 @@ def test_planted_fault_caught(tmp_path):
     patch = ROOT / "tests" / "faults" / "ctrl_alive_keeps_ready.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
     vvp = tmp_path / "fault.vvp"
-    ctrl.compile_bench([tmp_path / "rtl" / "ennor_ctrl.sv", ROOT / "benches" / "ennor_ctrl_tb.sv"], vvp)
+    sources = [tmp_path / "rtl" / "ennor_ctrl.sv", tmp_path / "rtl" / "ennor_ctrl_clock_gate.sv",
+               ROOT / "benches" / "ennor_ctrl_tb.sv"]
+    ctrl.compile_bench(sources, vvp)
     figures = ctrl.parse_figures(ctrl.run_bench(vvp, tmp_path / "fault.log", 600), NAMES)
     assert figures["failures"] > 0

@@ -5,7 +5,8 @@
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file; `ennor.spice` is the top level |
-| `benches/` | plain ngspice decks, one a bench, `measure.py`, which turns their data into figures, and `model.py`, the command bench of the model |
+| `benches/` | plain ngspice decks, one a bench, `measure.py`, which turns their data into figures, `model.py`, the command bench of the model, and the controller's testbenches, command bench and co-simulation include |
+| `rtl/` | the controller `ennor_ctrl` and its clock gate |
 | `model/` | the Python model of VREF, its mismatch and its noise |
 | `layout/` | `ennor.py`, which draws the reference, `picture.py`, which renders it, and `rules.py`, the project's own measurement of two of the kit's layout rules |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
@@ -186,6 +187,61 @@ The spacing check runs without shielding, because a wide line would otherwise sh
 
 `tests/test_rules.py` draws small layouts of known answer for every rule and runs the script on them.
 
+## Controller
+
+`ennor_ctrl` (`rtl/ennor_ctrl.sv`) sequences the start of the reference and holds its trim codes. It runs on the always-on 32.768 kHz clock, and every flop is reset asynchronously by the chip's power-on reset, so the reference starts in the fast mode before the clock runs.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk` | in | 1 | always-on 32.768 kHz clock |
+| `rst_n` | in | 1 | power-on reset, asynchronous, active low |
+| `alive` | in | 1 | the reference is up, asynchronous |
+| `load` | in | 1 | request to take `code_in`, asynchronous, acts on its rising edge |
+| `code_in` | in | 7 | slope code in [6:3], two's complement, and curvature code in [2:0] |
+| `fast` | out | 1 | fast mode of the reference |
+| `slope` | out | 4 | slope code |
+| `curv` | out | 3 | curvature code |
+| `ready` | out | 1 | the reference has settled |
+
+While `rst_n` is low, `fast` is 1, `ready` is 0 and both codes are 0. `alive` and `load` each pass a two-flop synchroniser and an edge flop. Once the synchronised `alive` has been high for `FAST_CYCLES` clock cycles (3 by default), `fast` falls, and `ready` rises `SETTLE_CYCLES` cycles later (4 by default). A fall of the synchronised `alive` sets `fast`, drops `ready` and runs the same counts again once `alive` returns, and the codes are kept. A load copies `code_in` to `slope` and `curv` on one edge and drops `ready` for `SETTLE_CYCLES` cycles, restarting that count if one runs. A load during the fast phase changes the codes alone. Every output comes from a flop, so the bits of a code change together. `code_in` must be held from the rise of `load` for three clock cycles.
+
+The synchronisers, edge flops and output flops run on the free clock, so a load or a fall of `alive` long after the counts have ended is still seen. The one counter that both counts share sits behind the clock gate `ennor_ctrl_clock_gate` (`rtl/ennor_ctrl_clock_gate.sv`), a latch that is transparent while `clk` is low followed by an AND. It has the function of the kit's `sg13g2_lgcp_1`, and its file is the one to replace when the gate is mapped to that cell. The gate is open while a count runs and for the one edge that clears an abandoned count, and closed in every steady state.
+
+### Logic benches
+
+Both benches are command benches of `signoff/ennor.toml`, run by `benches/ctrl.py`, which compiles the RTL with its testbench with `iverilog -g2012` into `$SIGNOFF_DIR` (or `--out`), runs `vvp` and prints the testbench's figures:
+
+    signoff sim signoff/ennor.toml ctrl_bench --out build/ctrl_bench
+    python3 benches/ctrl.py bench --out build/logic/ctrl_bench
+    python3 benches/ctrl.py reset --out build/logic/ctrl_reset
+
+| Bench | Testbench | Figures |
+|---|---|---|
+| ctrl_bench | `benches/ennor_ctrl_tb.sv` | `checks`, the comparisons made, and `failures`, those that differ from the model |
+| ctrl_reset | `benches/ennor_ctrl_reset_tb.sv` | `unknown_outputs`, output bits that are X or Z, summed over every sample |
+
+`ennor_ctrl_tb.sv` holds its own cycle model of the sequence, which takes every input as the first synchroniser flop samples it and works from run lengths (cycles of `alive` high, cycles since the last start of a settle count) rather than from the counter of the RTL. From a fixed seed it drives falls and returns of `alive`, loads with random codes and resets over 60000 cycles, with quiet stretches of up to 3000 cycles, so that loads and falls arrive long after the counts have ended. Every input moves between 0.1 and 10 us after a falling clock edge, well clear of the rising edge. On every cycle it compares the four outputs with the model and checks that the gated clock has no edge where the model is ready, or fast with `alive` low. A scenario that the run never reaches (a load during the fast phase or during a settle count, a late fall or load, a reset) counts as a failure.
+
+`ennor_ctrl_reset_tb.sv` holds `rst_n` low with the clock stopped low and high, with `alive`, `load` and `code_in` unknown or floating, and with the clock running, then releases it and runs on.
+
+`ctrl.py` exits with 1 and prints no figure when the compile fails, when `vvp` exits non-zero or does not end within 600 s, or when the output lacks a figure, prints one twice, or holds an `ERROR` or `FATAL` line or any other line with `=`. Each testbench ends itself after a fixed number of cycles. `tests/test_ctrl.py` tests this on the cases of `tests/cases/ctrl/`, runs both benches and runs the planted fault.
+
+### Co-simulation in ngspice
+
+`benches/ctrl.inc` places the RTL in an ngspice transient run through the XSPICE `d_cosim` model with Icarus Verilog (`simulation="ivlng"`). It runs `build/logic/ennor_ctrl_cosim.vvp`, which `make logic` compiles from the wrapper `benches/ennor_ctrl_cosim.sv` and the RTL, and which `make check` builds before signoff. The wrapper packs the inputs into one vector and the outputs into another, because `d_cosim` connects one of each, most significant bit first. A deck includes it with `.include ctrl.inc` from `benches/`, holds the code pins and defines the parameter `vdd`:
+
+| Node | Direction | Function |
+|---|---|---|
+| `clk`, `rst_n`, `alive`, `load` | in | driven by the deck |
+| `code6` to `code0` | in | `code_in[6]` to `code_in[0]`, held by the deck |
+| `fast`, `slope3` to `slope0`, `curv2` to `curv0`, `ready` | out | each behind 10 kohm |
+
+The inputs pass an `adc_bridge` with one threshold at `vdd/2`. The outputs come from a `dac_bridge` between 0 and `vdd` with 100 ns edges, on the nodes `ctrl_NAME_a`, and reach the named nodes through 10 kohm, so the inverters of the reference see the source resistance of a real driver. The model path holds `$ROOT`, which signoff replaces by the project's root in every run folder. A plain ngspice run needs a copy of the include with `$ROOT` replaced, as `tests/test_ctrl_cosim.py` makes.
+
+The output delay of `d_cosim` is set to 10 ns. With its default of 1 ns, the outputs that follow the reset at time zero are scheduled behind the first time step and ngspice warns. Note that `d_cosim` gives every output as 0 at the operating point, so `fast` starts at 0 V and rises within the first 0.1 us of the transient.
+
+`tests/cases/ctrl/cosim.sp` is a plain deck on this include: a 32.768 kHz clock with 100 ns edges through 1 kohm, `rst_n` low for 50 us, `alive` high from 100 us with a fall from 500 to 560 us, a load at 800 us, 5 fF on every output and a 1 ms transient. `tests/test_ctrl_cosim.py` runs it and compares every edge of every output with the sequence above, within 0.3 us of the clock edge that should cause it.
+
 ## Planted faults
 
 A planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project through a `[[fault]]` entry and requires the named row to fail. Nothing in the product switches a fault on.
@@ -195,6 +251,7 @@ A planted fault is a patch in `tests/faults/` whose first lines say that it is a
 | `injector_gate_vss.patch` | the injector gates tied to VSS, so the start-up never injects | `startup`, `tc_box` |
 | `divider_one_well.patch` | the lower divider half drawn in the upper half's n-well | LVS |
 | `stage_diode_five_fingers.patch` | the PMOS stage diode drawn with five fingers, a density ratio of 5 | `model_tc`, 460 ppm/C at tt |
+| `ctrl_alive_keeps_ready.patch` | a fall of alive in ennor_ctrl restarts the counts but leaves ready high | `ctrl_bench_failures` |
 
 ## Pending items
 
