@@ -15,8 +15,12 @@ actrl_in [clk rst_n alive load code6 code5 code4 code3 code2 code1 code0]
 + sim_args=["$ROOT/build/logic/ennor_ctrl_cosim.vvp"]
 actrl [ctrl_clk_d ctrl_rst_n_d ctrl_alive_d ctrl_load_d ctrl_code6_d ctrl_code5_d ctrl_code4_d
 + ctrl_code3_d ctrl_code2_d ctrl_code1_d ctrl_code0_d]
-+ [ctrl_fast_d ctrl_slope3_d ctrl_slope2_d ctrl_slope1_d ctrl_slope0_d ctrl_curv2_d ctrl_curv1_d
++ [ctrl_fast_n_d ctrl_slope3_d ctrl_slope2_d ctrl_slope1_d ctrl_slope0_d ctrl_curv2_d ctrl_curv1_d
 + ctrl_curv0_d ctrl_ready_d] ctrl_logic
+
+* fast comes out of the logic inverted, so that it is 1 at the operating point
+.model ctrl_invert d_inverter(rise_delay=1n fall_delay=1n)
+actrl_fast ctrl_fast_n_d ctrl_fast_d ctrl_invert
 
 * outputs
 * the bridges switch in 100 ns rather than their default 1 ns and drive through 10 kohm,

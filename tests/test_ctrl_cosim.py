@@ -44,7 +44,7 @@ def expected():
     load = first_edge_after(LOAD_RISE) + SYNC_CYCLES
     code = [(edge(load), 1)]
     return {
-        "fast": [(0.0, 1), (edge(start), 0), (edge(fall), 1), (edge(restart), 0)],
+        "fast": [(edge(start), 0), (edge(fall), 1), (edge(restart), 0)],
         "ready": [(edge(start + SETTLE_CYCLES), 1), (edge(fall), 0),
                   (edge(restart + SETTLE_CYCLES), 1), (edge(load), 0),
                   (edge(load + SETTLE_CYCLES), 1)],
@@ -69,6 +69,10 @@ def test_cosim_sequence(tmp_path):
     data = np.loadtxt(tmp_path / "cosim.dat")
     time = data[:, 0]
     assert time[-1] > 0.99e-3
+
+    # fast from the operating point on, every other output low
+    start = data[0, 3::2] > VDD / 2
+    assert list(start) == [name == "fast" for name in OUTPUTS]
 
     for index, name in enumerate(OUTPUTS):
         found = crossings(time, data[:, 2 * index + 3])

@@ -238,9 +238,9 @@ Both benches are command benches of `signoff/ennor.toml`, run by `benches/ctrl.p
 
 The inputs pass an `adc_bridge` with one threshold at `vdd/2`. The outputs come from a `dac_bridge` between 0 and `vdd` with 100 ns edges, on the nodes `ctrl_NAME_a`, and reach the named nodes through 10 kohm, so the inverters of the reference see the source resistance of a real driver. The model path holds `$ROOT`, which signoff replaces by the project's root in every run folder. A plain ngspice run needs a copy of the include with `$ROOT` replaced, as `tests/test_ctrl_cosim.py` makes.
 
-The output delay of `d_cosim` is set to 10 ns. With its default of 1 ns, the outputs that follow the reset at time zero are scheduled behind the first time step and ngspice warns. Note that `d_cosim` gives every output as 0 at the operating point, so `fast` starts at 0 V and rises within the first 0.1 us of the transient.
+`d_cosim` gives every output as 0 at the operating point, whatever the reset holds. `fast` must be 1 from time zero, so the wrapper gives it out inverted and an XSPICE inverter in the include turns it back. The output delay of `d_cosim` is set to 10 ns, because with its default of 1 ns the outputs that follow the reset at time zero are scheduled behind the first time step and ngspice warns.
 
-`tests/cases/ctrl/cosim.sp` is a plain deck on this include: a 32.768 kHz clock with 100 ns edges through 1 kohm, `rst_n` low for 50 us, `alive` high from 100 us with a fall from 500 to 560 us, a load at 800 us, 5 fF on every output and a 1 ms transient. `tests/test_ctrl_cosim.py` runs it and compares every edge of every output with the sequence above, within 0.3 us of the clock edge that should cause it.
+`tests/cases/ctrl/cosim.sp` is a plain deck on this include: a 32.768 kHz clock with 100 ns edges through 1 kohm, `rst_n` low for 50 us, `alive` high from 100 us with a fall from 500 to 560 us, a load at 800 us, 5 fF on every output and a 1 ms transient. `tests/test_ctrl_cosim.py` runs it, checks that `fast` alone is high at the operating point, and compares every edge of every output with the sequence above, within 0.3 us of the clock edge that should cause it.
 
 ## Planted faults
 
