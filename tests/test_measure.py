@@ -102,6 +102,19 @@ def dead_start_files(directory, vref=None, idd=70e-9, vdd=None, hold=None, ng=No
           ("hold", hold), ("ng", ng))
 
 
+def partial_start_files(directory, vref=None, ng=None, level=0.1, time=None, **lines):
+    time = uneven_time(10e-3, 4000) if time is None else time
+    release = RELEASE + HOLD_EDGE / 2
+    after = np.maximum(time - release, 0)
+    ng = level + (0.27 - level) * (1 - np.exp(-after / 0.1e-3)) if ng is None else ng
+    dead_start_files(directory, vref=vref, ng=ng, time=time, **lines)
+    table = (directory / "dead_start.dat").read_text().splitlines()
+    (directory / "dead_start.dat").unlink()
+    rows = [line + f"  {level: .10e}" for line in table[1:]]
+    (directory / "partial_start.dat").write_text(
+        "\n".join([table[0] + "  level"] + rows) + "\n")
+
+
 RAMP = 1e-3
 
 
@@ -239,6 +252,7 @@ BUILDERS = {
     "power_up": power_up_files,
     "mismatch": mismatch_files,
     "dead_start": dead_start_files,
+    "partial_start": partial_start_files,
     "startup_slow_ramp": slow_ramp_files,
     "gate_share": gate_share_files,
     "brown_out": brown_out_files,
@@ -255,6 +269,7 @@ FILES = {
     "power_up": {"power_up.dat": ["time", "vref", "idd"]},
     "mismatch": {"mismatch.dat": ["time", "vref", "idd"]},
     "dead_start": {"dead_start.dat": ["time", "vref", "idd", "vdd", "hold", "ng"]},
+    "partial_start": {"partial_start.dat": ["time", "vref", "idd", "vdd", "hold", "ng", "level"]},
     "startup_slow_ramp": {"startup_slow_ramp.dat": ["time", "vref", "idd", "vdd"]},
     "gate_share": {"gate_share.dat": ["vref", "idd"] + [f"{kind}_{line}" for kind in ("gate", "drain")
                                                        for line in GATE_LINES],
@@ -277,6 +292,7 @@ FIGURES = {
     "power_up": ["vref_v", "idd_na", "vref_peak_v", "t_settle_ms"],
     "mismatch": ["vref_v", "idd_na"],
     "dead_start": ["vref_v", "idd_na", "t_release_ms", "t_settle_ms"],
+    "partial_start": ["vref_v", "idd_na", "t_release_ms", "t_settle_ms", "ng_level_v"],
     "startup_slow_ramp": ["vref_v", "idd_na", "t_ramp_ms", "t_settle_ms"],
     "gate_share": ["ng_pct", "pg_pct", "pc_pct", "vr_pct", "gate_share_pct"],
     "brown_out": ["t_restart_ms"],
@@ -693,6 +709,46 @@ def test_dead_start_window(idd, level, tmp_path):
     after = np.maximum(time - RELEASE - HOLD_EDGE / 2, 0)
     dead_start_files(tmp_path, vref=level * (1 - np.exp(-after / 0.2e-3)), idd=idd, time=time)
     assert_gated("dead_start", tmp_path, raw=["vref_v", "idd_na"])
+
+
+# partial_start
+
+def test_partial_start_counts_from_the_release(tmp_path):
+    partial_start_files(tmp_path, level=0.15)
+    code, figures, output = run("partial_start", tmp_path)
+    assert code == 0, output
+    assert figures["ng_level_v"] == pytest.approx(0.15, rel=1e-6)
+    assert figures["t_release_ms"] == pytest.approx(3.005, rel=1e-4)
+    assert figures["t_settle_ms"] == pytest.approx(0.2 * math.log(100), rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_partial_start_ng_off_its_level_prints_nothing(offset, tmp_path):
+    time = uneven_time(10e-3, 4000)
+    partial_start_files(tmp_path, ng=np.full(time.size, 0.1 + offset), level=0.1, time=time)
+    output = assert_gated("partial_start", tmp_path)
+    assert "not at its level" in output
+
+
+def test_partial_start_ng_within_tolerance_measures(tmp_path):
+    time = uneven_time(10e-3, 4000)
+    release = RELEASE + HOLD_EDGE / 2
+    ng = np.where(time < release + 50e-6, 0.12, 0.27)
+    partial_start_files(tmp_path, ng=ng, level=0.1, time=time)
+    figures = run("partial_start", tmp_path)[1]
+    assert figures["ng_level_v"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_partial_start_that_never_starts_is_gated(tmp_path):
+    partial_start_files(tmp_path, vref=0.02, idd=1e-12)
+    output = assert_gated("partial_start", tmp_path, raw=["vref_v", "idd_na"])
+    assert "did not start" in output
+
+
+def test_partial_start_hold_never_opening_fails(tmp_path):
+    time = uneven_time(10e-3, 4000)
+    partial_start_files(tmp_path, hold=np.ones_like(time), time=time)
+    assert_error("partial_start", tmp_path, "never opens")
 
 
 # startup_slow_ramp
