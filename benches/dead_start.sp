@@ -20,6 +20,9 @@ bpg vcc xdut.pg i = v(vcc, xdut.pg) * v(hold) * 1m
 bpc vcc xdut.pc i = v(vcc, xdut.pc) * v(hold) * 1m
 bng xdut.ng 0 i = v(xdut.ng) * v(hold) * 1m
 bsu xdut.xstart.su 0 i = v(xdut.xstart.su) * v(hold) * 1m
+* VREF too, because at sf, 1.32 V and 70 C the leakage of the output stage alone lifts
+* it above the dead level while the bias is held
+bout out 0 i = v(out) * v(hold) * 1m
 
 .control
 save out vcc vsup#branch hold xdut.ng
