@@ -46,7 +46,11 @@ xinj inj g NG VSS sg13_lv_nmos w=0.15u l=2u
 * pull-down
 * about 0.6 I_U, 2.5 nA at ff 70 C, which holds su near VSS against the 0.4 nA pull-up
 * there. 9 um2 of gate, because every um2 on NG leaks at ff 70 C
-xpd su NG VSS VSS sg13_lv_nmos w=0.15u l=60u
+xpd su NG pv VSS sg13_lv_nmos w=0.15u l=60u
+* the pull-down passes only while VR is up. with NG up and VR near VSS, m2 and the loop
+* current copy are off and sb reads alive, so su must be let rise. at ss and 0 C that
+* state held the injector off for over 1 ms
+xpv pv VR VSS VSS sg13_lv_nmos w=0.15u l=10u
 
 * alive
 * sb sits high in normal operation, so the first nmos is minimal against gate tunnelling,

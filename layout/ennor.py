@@ -34,7 +34,7 @@ STACKS = {
         'xqs',
     ],
     'ennor_start': [
-        'xdb xdd xpu xap1 xap2 | xda1 xda2 xdc xpd xipg xipc xinj | xkick~ xgh',
+        'xdb xdd xpu xap1 xap2 | xda1 xda2 xdc xpd xpv xipg xipc xinj | xkick~ xgh',
         'xdr xdra xdrb | xan1 xan2a xan2b',
     ],
     'ennor_input': [
