@@ -314,11 +314,16 @@ def partial_start(directory):
     data = read_table(directory, name, ["time", "vref", "idd", "vdd", "hold", "ng", "level"])
 
     def not_held(release):
+        problems = []
+        vref = float(np.interp(release, data["time"], data["vref"]))
+        if vref > DEAD_LEVEL:
+            problems.append(f"gate: {name} vref is {vref:.3g} V at the release, "
+                            f"above {DEAD_LEVEL:g} V, so the state was not held")
         ng = float(np.interp(release, data["time"], data["ng"]))
         level = float(np.interp(release, data["time"], data["level"]))
         if abs(ng - level) > LEVEL_TOLERANCE:
-            return [f"gate: {name} ng is {ng:.3g} V at the release, not at its level of {level:.3g} V"]
-        return []
+            problems.append(f"gate: {name} ng is {ng:.3g} V at the release, not at its level of {level:.3g} V")
+        return problems
 
     figures, problems = held_start(name, data, not_held)
     if not problems:

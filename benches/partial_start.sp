@@ -14,13 +14,16 @@ cload out 0 2p
 xcmp 0 out 0 0 sg13_lv_nmos w=2u l=1u
 
 * partly alive state
-* NG is held at ng_level and the start-up node at VSS, each through 1 kohm of its own,
-* until 3 ms, and both let go over 10 us with the supply steady. PG and PC are left to
-* the loop, so it carries the part of I_U that NG sets, as a collapsed bias can
+* the dead-state hold of dead_start with NG at ng_level instead of VSS: PG, PC and VREF
+* at their rails, NG at its level and the start-up node at VSS, each through 1 kohm of
+* its own, until 3 ms, then let go over 10 us with the supply steady
 vlevel level 0 {ng_level}
 vhold hold 0 pwl(0 1 3m 1 3.01m 0)
+bpg vcc xdut.pg i = v(vcc, xdut.pg) * v(hold) * 1m
+bpc vcc xdut.pc i = v(vcc, xdut.pc) * v(hold) * 1m
 bng xdut.ng level i = v(xdut.ng, level) * v(hold) * 1m
 bsu xdut.xstart.su 0 i = v(xdut.xstart.su) * v(hold) * 1m
+bout out 0 i = v(out) * v(hold) * 1m
 
 .control
 save out vcc vsup#branch hold level xdut.ng alive

@@ -17,13 +17,14 @@ xda2 da su VSS VSS sg13_lv_nmos w=0.3u l=10u
 xdb sb PG VDD VDD sg13_lv_pmos w=4u l=10u
 
 * loop current
-* sb compares the pmos copy, which carries what m2 sinks, with a copy of m2 at one and a
-* half times its density over twice its triode resistance. the copy sinks more while the
-* loop carries under about 0.3 I_U and 0.74 I_U once it runs, so sb stays low and the
-* injector on in a partly alive loop, whatever level NG has reached
-xdr sb NG dr VSS sg13_lv_nmos w=0.35u l=14.6u
-xdra dr VR dr_1 VSS sg13_lv_nmos w=0.15u l=110u
-xdrb dr_1 VR VSS VSS sg13_lv_nmos w=0.15u l=110u
+* c compares a pmos copy of half of what m2 sinks with a copy of m1 at three quarters of
+* its density. while the loop grows, the triode drop is small and m2 carries up to four
+* times what m1 does, so c rises and pulls sb down until the loop carries about 0.7 I_U.
+* once it runs the copy of m1 wins and c sits near VSS. nothing on VR, whose gate current
+* sets the triode overdrive
+xcp c PG VDD VDD sg13_lv_pmos w=2u l=10u
+xcn c NG VSS VSS sg13_lv_nmos w=0.15u l=25u
+xcs sb c VSS VSS sg13_lv_nmos w=0.3u l=10u
 
 * driver
 * g is pulled down by an NG sink, not by an nmos on sb, because an nmos gate held at

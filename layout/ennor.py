@@ -34,8 +34,8 @@ STACKS = {
         'xqs',
     ],
     'ennor_start': [
-        'xdb xdd xpu xap1 xap2 | xda1 xda2 xdc xpd xpv xipg xipc xinj | xkick~ xgh',
-        'xdr xdra xdrb | xan1 xan2a xan2b',
+        'xdb xcp xdd xpu xap1 xap2 | xda1 xda2 xdc xpd xpv xipg xipc xinj | xkick~ xgh',
+        'xcn xcs | xan1 xan2a xan2b',
     ],
     'ennor_input': [
         'xp1 xp2 | xn1a xn1b xn2',

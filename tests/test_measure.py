@@ -730,6 +730,13 @@ def test_partial_start_ng_off_its_level_prints_nothing(offset, tmp_path):
     assert "not at its level" in output
 
 
+def test_partial_start_vref_up_at_the_release_prints_nothing(tmp_path):
+    time = uneven_time(10e-3, 4000)
+    partial_start_files(tmp_path, vref=np.full(time.size, 0.36), time=time)
+    output = assert_gated("partial_start", tmp_path)
+    assert "not held" in output
+
+
 def test_partial_start_ng_within_tolerance_measures(tmp_path):
     time = uneven_time(10e-3, 4000)
     release = RELEASE + HOLD_EDGE / 2

@@ -30,6 +30,7 @@ A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it fro
 |---|---|---|
 | power_up | 10 ms transient from the ramp | `vref_v` and `idd_na`, means over the last 1 ms; `vref_peak_v`, the highest VREF of the run; `t_settle_ms`, the time after which VREF stays within 1% of `vref_v` |
 | dead_start | 10 ms transient, the dead state held until 3 ms and released with the supply steady | `vref_v` and `idd_na` as in power_up; `t_release_ms`, the release; `t_settle_ms`, counted from the release |
+| partial_start | as dead_start, with NG held at `ng_level` instead of VSS, one run for each level that the row names | as dead_start, and `ng_level_v`, the level of the hold source |
 | startup_slow_ramp | 10 ms transient from a 1 ms ramp | `vref_v` and `idd_na` as in power_up; `t_ramp_ms`, the end of the ramp; `t_settle_ms`, counted from the end of the ramp |
 | brown_out | supply dip to 0.5 V for 100 us at 3 ms | `t_restart_ms`, from the supply's return to VREF within 1% of its level before the dip |
 | restart | NG shorted to VSS from 2 to 2.1 ms, supply steady | `t_restart_ms`, from the release |
@@ -44,6 +45,8 @@ A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it fro
 | model | block runs and the whole reference over 0 to 70 C, a command bench described under Model | `vref_error_mv`, `tc_ppm`, `sigma_mv`, `vn_uvrms` and others |
 
 dead_start holds the dead state itself: PG and PC at VDD, NG and the start-up node `xdut.xstart.su` at VSS, each through a conductance of 1 mS of its own, through the supply ramp and until 3 ms. The conductances fall to zero over 10 us with the supply steady, so the start-up sees no supply edge. An ideal switch is not used, because the npn13G2 with its self-heating node stopped the transient on a timestep error at the step, and `.ic` is not used, because a failed operating point drops it. The measurement takes the release where the hold falls through half its height and prints no figure unless VREF and NG are within 0.1 V of VSS there.
+
+partial_start holds the same state with NG at `ng_level` (the row runs 0, 0.05, 0.1, 0.15 and 0.2 V) in place of VSS, the partly alive state of a collapsed bias. The measurement prints no figure unless VREF is within 0.1 V of VSS and NG within 30 mV of the hold level at the release.
 
 The ramp of startup_slow_ramp ends where VDD first reaches 99.9% of its final value. When VREF has already entered its 1% band for good by then, `t_settle_ms` is 0, never negative.
 
