@@ -17,11 +17,10 @@ xda2 da su VSS VSS sg13_lv_nmos w=0.3u l=10u
 xdb sb PG VDD VDD sg13_lv_pmos w=4u l=10u
 
 * loop current
-* c compares a pmos copy of half of what m2 sinks with a copy of m1 at three quarters of
-* its density. while the loop grows, the triode drop is small and m2 carries up to four
-* times what m1 does, so c rises and pulls sb down until the loop carries about 0.7 I_U.
-* once it runs the copy of m1 wins and c sits near VSS. nothing on VR, whose gate current
-* sets the triode overdrive
+* c compares a pmos copy of half of what m2 sinks with a copy of m1 at one and a half
+* times its density. while the triode drop is small, m2 carries up to four times what m1
+* does, so c rises and pulls sb down. once the loop runs the copy of m1 wins and c sits
+* near VSS. nothing here is on VR, because gate current on VR moves the triode overdrive
 xcp c PG VDD VDD sg13_lv_pmos w=2u l=10u
 xcn c NG VSS VSS sg13_lv_nmos w=0.15u l=25u
 xcs sb c VSS VSS sg13_lv_nmos w=0.3u l=10u
