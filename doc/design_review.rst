@@ -449,3 +449,33 @@ The start-up change (one driver PMOS in place of two, a VDD trunk beside the sta
      - note
      - None.
      - tempco
+
+Review of the signed-off reference
+----------------------------------
+
+The signed-off reference was run on a clean clone and at further corners, crossings, ramps, dips and held states, on the extracted netlist. Each case below gives what that run found, the change it led to and the run of the present design that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 71
+     - Partly alive state: the dead-state hold with NG held through 1 Mohm near 0.1 V instead of VSS, released at 3 ms. The reference settled 3.44 ms after the release at slow and 1.11 ms at tt. NG sat at 0.24 V and PG at 0.86 V at the release, the NG-gated sink pulled the driver output down within 0.2 ms and the NG-gated pull-down held the start-up node at VSS, so the injector stopped while the loop carried a small part of I_U.
+     - high
+     - The detector reads the loop's current. A PMOS copy of half the PG current works against a copy of m1 at 1.5 times its density, and wins while the triode drop is small, because m2 then carries up to four times the current of m1. The start-up node's pull-down passes only while VR is up. The three attempts before this fix are in the design failures.
+     - partial_start (partial_start), NG held at 0, 0.05, 0.1, 0.15 and 0.2 V: at most 0.47, 0.55 and 0.56 ms at tt, slow and fast (extracted)
+   * - 72
+     - dead_start at sf, 1.32 V, 70 C: the bench's hold left VREF at 0.104 V at the release, so the measurement refused and printed no figure.
+     - medium
+     - The bench holds VREF at VSS as well. The measurement still refuses a state that is not dead.
+     - dead_start at the three corners (0.47, 0.53 and 0.56 ms, extracted) and at the sixteen crossings in the crossings document
+   * - 73
+     - The model bench at fast: VREF bows by 1.66 mV over 0 to 70 C, and the model places 1.54 mV of the bow in the three PMOS stages. The model's fit is judged at tt only.
+     - note
+     - The slope and curvature trim, case 77.
+     - trim at tt, slow and fast

@@ -11,34 +11,65 @@ A five-transistor OTA follower copies VBE to TOP, so that the divider current do
 ## Block diagram
 
 ```
-            +-----------+   PG PC NG   +------------------------------------------+
- VDD ---+---| ennor_bias |------------->| every PMOS source and NMOS sink below    |
-        |   +-----------+              +------------------------------------------+
-        |   +------------+
-        +---| ennor_start |  tunnelling pull-up and MIM kick, detector, injector into PG and PC
-        |   +------------+
+            +-------------+ PG PC NG VR +---------------------------------------+
+ VDD ---+---| ennor_bias  |------------>| every PMOS source and NMOS sink below |
+        |   +-------------+             +---------------------------------------+
+        |      ^ FAST (switched copies, N = 8)
+        |   +-------------+
+        +---| ennor_start |--> ALIVE   tunnelling pull-up, MIM kick, loop-current
+        |   +-------------+            detector, driver, injector into PG, PC and NG
         |
-        |   +-----------+ VBE +--------------+ TOP +---------------+ MID
-        +---| ennor_ctat |--->| ennor_buffer |---->| ennor_divider |----+
-            +-----------+     +--------------+     +---------------+    |
-                               FB tied to TOP                            |
+        |   +------------+ VBE +--------------+ TOP +---------------+ MID
+        +---| ennor_ctat |---->| ennor_buffer |---->| ennor_divider |----+
+            +------------+     +--------------+     +---------------+    |
+                                FB tied to TOP                           |
      +-------------------------------------------------------------------+
-     |   +-------------+ O1 +-------------+ O2 +-------------+ O3 +-------------+
+     |   +--------------+ O1 +--------------+ O2 +--------------+ O3 +--------------+
      +-->| ennor_ptat_p |--->| ennor_ptat_p |--->| ennor_ptat_p |--->| ennor_ptat_n |---> VREF
-         +-------------+    +-------------+    +-------------+    +-------------+
-                                                                    k = 2, 4 I_P
+         +--------------+    +--------------+    +--------------+    +--------------+
+              SLOPE, CURV trim the stages                              k = 2, 4 I_P
+
+   32.768 kHz, rst_n, load, code_in          fast, slope, curv
+  ----------------------------> +------------+ ---------------> FAST SLOPE0..3 CURV0..2
+                    alive <---- | ennor_ctrl | ---------------> ready
+                                +------------+   on the reference's VDD
 ```
+
+Every input of ennor passes an inverter pair of sg13_lv devices (ennor_input) inside the IP, which gives the switches both polarities with full swings. ALIVE leaves through an inverter pair as well.
 
 | Cell | Function | Ports |
 |---|---|---|
-| ennor_bias | nanoamp current reference with a deep-triode NMOS, cascoded PMOS mirror and cascode bias | VDD VSS PG PC NG |
-| ennor_start | start-up: gate-tunnelling pull-up with a MIM kick, a detector that compares it with a copy of I_U, a driver, and an injector into PG, PC and NG | VDD VSS PG PC NG |
+| ennor_bias | nanoamp current reference with a deep-triode NMOS, cascoded PMOS mirror and cascode bias, and the switched copies of the fast mode | VDD VSS PG PC NG VR FAST_ON FAST_OFF |
+| ennor_start | start-up: gate-tunnelling pull-up with a MIM kick, a detector of the loop's current, a driver, an injector into PG, PC and NG, and the ALIVE output | VDD VSS PG PC NG VR ALIVE |
+| ennor_input | inverter pair of one mode input | VDD VSS IN ON OFF |
 | ennor_ctat | cascoded source of I_U into four npn13G2 | VDD VSS PG PC VBE |
 | ennor_buffer | five-transistor OTA follower with MIM compensation | VDD VSS NG VBE FB TOP |
 | ennor_divider | two matched diode-connected PMOS, each in its own well | TOP MID VSS |
 | ennor_ptat_p | PMOS source-coupled pair, tail 2 I_P | VDD VSS PG PC NG IN OUT |
 | ennor_ptat_n | NMOS source-coupled pair with a cascoded input, tail 2k I_P | VDD VSS PG PC NG IN OUT |
-| ennor | the reference | VDD VSS VREF |
+| ennor | the reference | VDD VSS VREF ALIVE FAST SLOPE0 SLOPE1 SLOPE2 SLOPE3 CURV0 CURV1 CURV2 |
+| ennor_ctrl | the controller, SystemVerilog in `rtl/` | clk rst_n alive load code_in[6:0] fast slope[3:0] curv[2:0] ready |
+
+## Ports
+
+| Cell | Port | Direction | Function |
+|---|---|---|---|
+| ennor | VDD, VSS | supply | 1.08 to 1.32 V |
+| ennor | VREF | out | the reference, into a 2 pF static load |
+| ennor | ALIVE | out | 1 while the bias loop carries most of I_U |
+| ennor | FAST | in | 1 selects the fast-settling bias mode |
+| ennor | SLOPE0 to SLOPE3 | in | slope code, two's complement, SLOPE3 the sign; 0 is the untrimmed design |
+| ennor | CURV0 to CURV2 | in | curvature code; 0 injects no correction |
+| ennor_ctrl | clk | in | always-on clock, 32.768 kHz |
+| ennor_ctrl | rst_n | in | asynchronous reset, active low, from the chip's power-on reset |
+| ennor_ctrl | alive | in | ALIVE, asynchronous, through a two-flop synchroniser |
+| ennor_ctrl | load | in | asynchronous request to copy code_in into the trim codes |
+| ennor_ctrl | code_in[6:0] | in | slope code (6:3) and curvature code (2:0) |
+| ennor_ctrl | fast | out | drives FAST |
+| ennor_ctrl | slope[3:0], curv[2:0] | out | drive SLOPE3 to SLOPE0 and CURV2 to CURV0 |
+| ennor_ctrl | ready | out | 1 while VREF is valid |
+
+While rst_n is low the controller holds fast at 1, both codes at 0 and ready at 0. After the release fast stays 1 for FAST_CYCLES clock cycles (3 by default) once alive is high, and ready rises SETTLE_CYCLES cycles (4 by default) after fast falls. A fall of alive restarts the sequence in the fast mode with ready low, and a load copies code_in to the codes and drops ready for SETTLE_CYCLES cycles. Every output comes from a flop. Every row of the specification is judged in the normal mode with both codes at 0.
 
 ## Results
 
