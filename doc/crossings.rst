@@ -107,6 +107,103 @@ The follower leaves its budgets of the plan at ff. Its DC gain is 20.9 to 22.7 d
 
 At sf and fs, each at 1.08 V and 70 C with wcs passives and at 1.32 V and 0 C with bcs passives, the extracted reference settled from the dead state in 0.40 to 0.53 ms, and its operating point gave psrr of 55.5 to 61.7 dB, tc of 7.1 to 45.5 ppm/C, line regulation of 0.25 to 0.36 %/V and noise of 77 to 87 uVrms.
 
+Held starts
+-----------
+
+dead_start and partial_start were run on the present start-up at all sixteen crossings of ss, ff, sf and fs with 1.08 and 1.32 V and 0 and 70 C, on the extracted netlist, with `signoff sim` from a configuration that held these corners, outside CI. The passives are at bcs with ss and wcs with ff, and for sf and fs at wcs at 1.08 V and bcs at 1.32 V. partial_start holds NG at 0, 0.05, 0.1, 0.15 and 0.2 V in five runs. Every held state was dead at its release, and every run settled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 24 24 24
+
+   * - Process
+     - Passives
+     - Supply, temperature
+     - dead_start (ms)
+     - partial_start, fastest to slowest level (ms)
+   * - ss
+     - bcs
+     - 1.08 V, 0 C
+     - 0.60
+     - 0.60 to 0.62
+   * - ss
+     - bcs
+     - 1.08 V, 70 C
+     - 0.44
+     - 0.41 to 0.44
+   * - ss
+     - bcs
+     - 1.32 V, 0 C
+     - 0.59
+     - 0.59 to 0.61
+   * - ss
+     - bcs
+     - 1.32 V, 70 C
+     - 0.45
+     - 0.43 to 0.45
+   * - ff
+     - wcs
+     - 1.08 V, 0 C
+     - 0.47
+     - 0.46 to 0.47
+   * - ff
+     - wcs
+     - 1.08 V, 70 C
+     - 0.55
+     - 0.54 to 0.55
+   * - ff
+     - wcs
+     - 1.32 V, 0 C
+     - 0.48
+     - 0.47 to 0.48
+   * - ff
+     - wcs
+     - 1.32 V, 70 C
+     - 0.56
+     - 0.55 to 0.56
+   * - sf
+     - wcs
+     - 1.08 V, 0 C
+     - 0.41
+     - 0.37 to 0.41
+   * - sf
+     - wcs
+     - 1.08 V, 70 C
+     - 0.52
+     - 0.50 to 0.52
+   * - sf
+     - bcs
+     - 1.32 V, 0 C
+     - 0.41
+     - 0.39 to 0.41
+   * - sf
+     - bcs
+     - 1.32 V, 70 C
+     - 0.52
+     - 0.51 to 0.52
+   * - fs
+     - wcs
+     - 1.08 V, 0 C
+     - 0.43
+     - 0.39 to 0.43
+   * - fs
+     - wcs
+     - 1.08 V, 70 C
+     - 0.53
+     - 0.53 to 0.53
+   * - fs
+     - bcs
+     - 1.32 V, 0 C
+     - 0.42
+     - 0.40 to 0.42
+   * - fs
+     - bcs
+     - 1.32 V, 70 C
+     - 0.53
+     - 0.53 to 0.53
+
+At the sign-off corners the same benches give 0.47, 0.53 and 0.56 ms for dead_start and at most 0.47, 0.55 and 0.56 ms for partial_start at tt, slow and fast.
+
 Mismatch
 --------
 
