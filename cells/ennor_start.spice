@@ -23,7 +23,9 @@ xdb sb PG VDD VDD sg13_lv_pmos w=4u l=10u
 * near VSS. nothing here is on VR, because gate current on VR moves the triode overdrive
 xcp c PG VDD VDD sg13_lv_pmos w=2u l=10u
 xcn c NG VSS VSS sg13_lv_nmos w=0.15u l=25u
-xcs sb c VSS VSS sg13_lv_nmos w=0.3u l=10u
+* long, because c rests about 17 mV above VSS and a 0.3u/10u device leaked 1.9 nA from
+* sb there at ff 70 C
+xcs sb c VSS VSS sg13_lv_nmos w=0.3u l=30u
 
 * driver
 * g is pulled down by an NG sink, not by an nmos on sb, because an nmos gate held at

@@ -106,9 +106,9 @@ Each failure met while the first cut was designed, with its cause and the fix th
    * - From a partly alive state (the dead-state hold with NG held near 0.1 V instead of VSS) the signed-off reference settled 3.44 ms after the release at slow.
      - The detector judged the loop by the level of NG. NG sat at 0.24 V at the release, so the NG-gated driver sink and pull-down stopped the injector while the loop carried a small part of I_U, and the loop grew alone for about 3 ms.
      - Attempt 1: a copy of m2 at half its density over one copy of the triode device, on the detector output against the PMOS copy of PG. With NG held at 0.2 V and PG free it took 3.58 ms at slow (partial_start, schematic), because at a small current the triode drop is negligible and the copy sinks half of what the PG copy carries. Attempt 2: a copy at one and a half times the density of m2 over two copies of the triode device. The extracted reference met the row (1.24, 1.08 and 0.58 ms at tt, slow and fast), but the schematic took 4.21 ms at slow with NG at 0.2 V, where the loop was held with VR at 0.03 V, so that m2, its copy and the PG copy were all off and the detector read alive. The two triode copies also put 33 um2 of gate on VR, and tc_box at tt rose from 5.3 to 14.1 ppm/C and at fast from 50.4 to 65.2 ppm/C (tempco, extracted). Attempt 3: a tenth of m1 on the detector output without triode devices gave 0.51 ms there, but its 56 um2 of gate on NG raised the start-up's current into NG at fast from -31 to -107 pA and VREF at fast by 4.7 mV. Fix: the loop current is judged by the ratio of the currents of m2 and m1, which is up to 4 while the triode drop is small and 1 once the loop runs. A PMOS copy of half the PG current works against a copy of m1 at 1.5 times its density, and their node pulls the detector output down until the triode drop nears its running value. Nothing of the detector is on VR. The start-up node's pull-down is in series with an NMOS gated from VR, so the node rises while VR is low. The bench holds PG and PC at VDD, as dead_start does, because with PG free and NG held at VSS the injector pulled PG to NG and drew 11 uA from the bench's hold. partial_start takes at most 0.47, 0.55 and 0.56 ms at tt, slow and fast (extracted), tc_box is 5.6, 14.3 and 52.6 ppm/C, and restart_steady 0.49, 0.43 and 0.56 ms.
-   * - The start-up draws 6.3 nA at fast after start (bias_start, schematic), against 0.85 nA before the loop-current detector.
-     - The detector's comparison node carries the smaller of its two currents, half of I_U, for as long as the loop runs, and the pull-up and the pull-down of the start-up node carry the pull-up's current.
-     - None yet. A smaller PG copy needs a longer copy of m1 on NG, whose gate current the gate-share rows count. The figure stands in the pending plan budgets.
+   * - The start-up draws 5.5 nA at fast after start, 2.6 nA at tt and 2.7 nA at slow (bias_start, schematic), against 0.85 nA at fast before the loop-current detector.
+     - The detector's comparison node carries the smaller of its two currents, half of I_U (2.4 nA at fast), for as long as the loop runs. The NMOS that it drives leaked 1.9 nA from the detector output at fast as a 0.3 um by 10 um device, because the node rests 17 mV above VSS. The ALIVE output inverter leaks 1.6 nA and the start-up node's pull-up gives 0.4 nA.
+     - The NMOS on the detector output is 0.3 um by 30 um, which leaks 1.1 nA. The rest stands in the pending plan budgets, because a smaller PG copy needs a longer copy of m1 on NG, whose gate current the gate-share rows count.
    * - dead_start at sf, 1.32 V, 70 C printed no figure, because VREF sat at 0.104 V at the release.
      - With the bias held, the leakage of the output stage alone lifted VREF above the dead level of 0.1 V.
      - The bench holds VREF as well. The held state is dead at the three corners and at the sixteen crossings, and the reference settles 0.41 to 0.65 ms after the release (extracted).
