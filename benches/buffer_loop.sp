@@ -19,7 +19,8 @@ vtail tail_return 0 dc 0
 xbuf vcc tail_return ng vbe fb top ennor_buffer
 vdiv top top_in dc 0
 xdiv top_in mid 0 ennor_divider
-xs1 vcc 0 pg pc ng mid o1 ennor_ptat_p
+* curvature code at 0
+xs1 vcc 0 pg pc ng mid o1 0 0 0 ennor_ptat_p
 
 
 .control

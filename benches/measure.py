@@ -571,6 +571,150 @@ def gate_share(directory):
     return figures, []
 
 
+# trim search
+TRIM_SLOPES = list(range(-8, 8))
+TRIM_CURVATURES = list(range(8))
+TRIM_START = 0.0
+TRIM_STOP = 70.0
+TRIM_LEVEL_CELSIUS = 27.0
+
+# a step against the code by less than these is flat, because the solver's tolerances move
+# a curve by a few microvolts between runs
+TRIM_SLOPE_FLOOR = 0.1
+TRIM_BOW_FLOOR = 5e-6
+
+
+def trim_label(slope, curvature):
+    return f"s{'m' if slope < 0 else ''}{abs(slope)}_c{curvature}"
+
+
+def trim_file(slope, curvature):
+    return f"trim_{trim_label(slope, curvature)}.dat"
+
+
+def trim_seed_file(slope, curvature):
+    return f"trim_{trim_label(slope, curvature)}_seed.dat"
+
+
+def trim_curve(directory, slope, curvature, problems):
+    name, seed_name = trim_file(slope, curvature), trim_seed_file(slope, curvature)
+    data = read_table(directory, name, ["temp", "vref", "idd"], least=3)
+    seed = read_table(directory, seed_name, ["vref", "idd"], rows=1)
+    temp = data["temp"]
+    check_order(temp, f"{name} temp", strict=True)
+    if temp[0] != TRIM_START or temp[-1] != TRIM_STOP:
+        raise MeasureError(f"{name} runs from {temp[0]:g} to {temp[-1]:g} C, not {TRIM_START:g} to {TRIM_STOP:g} C")
+    check_reference(problems, name, data)
+    check_reference(problems, seed_name, seed)
+    return temp, data["vref"]
+
+
+def curve_slope(temp, vref):
+    return np.polyfit(temp, vref, 1)[0] / vref.mean() * 1e6
+
+
+def curve_bow(temp, vref):
+    """Height of the middle of the curve over its chord, positive for an arch."""
+    middle = (temp[0] + temp[-1]) / 2
+    return float(np.interp(middle, temp, vref)) - (vref[0] + vref[-1]) / 2
+
+
+def wrong_steps(values, rising, floor):
+    steps = np.diff(np.asarray(values, float))
+    if not rising:
+        steps = -steps
+    return int(np.sum(steps < -floor))
+
+
+def trim_curves(directory, pairs):
+    problems = []
+    curves = {pair: trim_curve(directory, *pair, problems) for pair in pairs}
+    return curves, problems
+
+
+def trim_slope_choice(curves):
+    """The slope code of the flattest curve without curvature correction."""
+    return min(TRIM_SLOPES, key=lambda slope: (box_tempco(*curves[slope, 0]), abs(slope)))
+
+
+def trim_prediction(curves, base):
+    """The pair whose curve, read as the sum of its slope step and its curvature step, is flattest.
+
+    The slope steps come from the runs at curvature code 0 and the curvature steps from the
+    runs at the base slope code."""
+    temp, reference = curves[base, 0]
+
+    def predicted(pair):
+        slope, curvature = pair
+        vref = curves[slope, 0][1] + curves[base, curvature][1] - reference
+        return box_tempco(temp, vref), abs(slope), curvature
+
+    return min(((slope, curvature) for slope in TRIM_SLOPES for curvature in TRIM_CURVATURES), key=predicted)
+
+
+def trim_candidates(pair):
+    slope, curvature = pair
+    return [(step, curvature) for step in (slope, slope - 1, slope + 1) if step in TRIM_SLOPES]
+
+
+def trim_plan(directory, phase):
+    """The pairs that a phase of the search runs, from the runs of the phases before it."""
+    if phase == 0:
+        return [(slope, 0) for slope in TRIM_SLOPES], []
+    curves, problems = trim_curves(directory, [(slope, 0) for slope in TRIM_SLOPES])
+    if problems:
+        return [], problems
+    base = trim_slope_choice(curves)
+    if phase == 1:
+        return [(base, curvature) for curvature in TRIM_CURVATURES[1:]], []
+    more, problems = trim_curves(directory, [(base, curvature) for curvature in TRIM_CURVATURES[1:]])
+    if problems:
+        return [], problems
+    return [pair for pair in trim_candidates(trim_prediction(curves | more, base)) if pair not in curves | more], []
+
+
+def trim(directory):
+    slopes, problems = trim_curves(directory, [(slope, 0) for slope in TRIM_SLOPES])
+    if problems:
+        return [], problems
+    base = trim_slope_choice(slopes)
+    bows, problems = trim_curves(directory, [(base, curvature) for curvature in TRIM_CURVATURES])
+    if problems:
+        return [], problems
+    curves = slopes | bows
+    checks, problems = trim_curves(directory, trim_candidates(trim_prediction(curves, base)))
+    if problems:
+        return [], problems
+    curves |= checks
+
+    # the best pair of every code run, the smaller codes first where two tie
+    best = min(curves, key=lambda pair: (box_tempco(*curves[pair]), abs(pair[0]), pair[1]))
+    slope_steps = wrong_steps([curve_slope(*slopes[slope, 0]) for slope in TRIM_SLOPES], True, TRIM_SLOPE_FLOOR)
+    bow_steps = wrong_steps([curve_bow(*bows[base, curvature]) for curvature in TRIM_CURVATURES], False,
+                            TRIM_BOW_FLOOR)
+    temp, lowest = bows[base, TRIM_CURVATURES[0]]
+    highest = bows[base, TRIM_CURVATURES[-1]][1]
+    level = float(np.interp(TRIM_LEVEL_CELSIUS, temp, lowest))
+    shift = float(np.interp(TRIM_LEVEL_CELSIUS, temp, highest)) - level
+
+    figures = [
+        ("slope_code", best[0]),
+        ("curv_code", best[1]),
+        ("tc_ppm", box_tempco(*curves[best])),
+        ("tc_untrimmed_ppm", box_tempco(*slopes[0, 0])),
+        ("base_slope_code", base),
+        ("lift_mv", (highest[-1] - lowest[-1]) * 1e3),
+        ("level_shift_pct", 100 * abs(shift) / level),
+        ("slope_wrong_steps", slope_steps),
+        ("bow_wrong_steps", bow_steps),
+        ("wrong_steps", slope_steps + bow_steps),
+    ]
+    for pair in sorted(curves):
+        figures += [(f"slope_{trim_label(*pair)}_ppm", curve_slope(*curves[pair])),
+                    (f"bow_{trim_label(*pair)}_mv", curve_bow(*curves[pair]) * 1e3)]
+    return figures, []
+
+
 BENCHES = {
     "power_up": power_up,
     "dead_start": dead_start,
@@ -586,6 +730,7 @@ BENCHES = {
     "buffer_loop": buffer_loop,
     "bias_start": bias_start,
     "restart": restart,
+    "trim": trim,
 }
 
 

@@ -21,10 +21,10 @@ xbuf VDD VSS NG VBE TOP TOP ennor_buffer
 xdiv TOP MID VSS ennor_divider
 
 * ptat steps
-xs1 VDD VSS PG PC NG MID O1 ennor_ptat_p
-xs2 VDD VSS PG PC NG O1 O2 ennor_ptat_p
-xs3 VDD VSS PG PC NG O2 O3 ennor_ptat_p
+xs1 VDD VSS PG PC NG MID O1 curv0_on curv1_on curv2_on ennor_ptat_p
+xs2 VDD VSS PG PC NG O1 O2 curv0_on curv1_on curv2_on ennor_ptat_p
+xs3 VDD VSS PG PC NG O2 O3 curv0_on curv1_on curv2_on ennor_ptat_p
 * the output stage runs at 4 I_P, because it alone charges the load at start-up
-xs4 VDD VSS PG PC NG O3 VREF ennor_ptat_n k=2
+xs4 VDD VSS PG PC NG O3 VREF slope0_on slope0_off slope1_on slope1_off slope2_on slope2_off slope3_on ennor_ptat_n k=2
 
 .ends ennor
