@@ -577,6 +577,7 @@ TRIM_CURVATURES = list(range(8))
 TRIM_START = 0.0
 TRIM_STOP = 70.0
 TRIM_LEVEL_CELSIUS = 27.0
+TRIM_SEED_FILE = "trim_seed.dat"
 
 # a step against the code by less than these is flat, because the solver's tolerances move
 # a curve by a few microvolts between runs
@@ -592,20 +593,21 @@ def trim_file(slope, curvature):
     return f"trim_{trim_label(slope, curvature)}.dat"
 
 
-def trim_seed_file(slope, curvature):
-    return f"trim_{trim_label(slope, curvature)}_seed.dat"
+def trim_seed_problems(directory):
+    """The ramp at code 0 that seeds every sweep must end in the working windows."""
+    problems = []
+    check_reference(problems, TRIM_SEED_FILE, read_table(directory, TRIM_SEED_FILE, ["vref", "idd"], rows=1))
+    return problems
 
 
 def trim_curve(directory, slope, curvature, problems):
-    name, seed_name = trim_file(slope, curvature), trim_seed_file(slope, curvature)
+    name = trim_file(slope, curvature)
     data = read_table(directory, name, ["temp", "vref", "idd"], least=3)
-    seed = read_table(directory, seed_name, ["vref", "idd"], rows=1)
     temp = data["temp"]
     check_order(temp, f"{name} temp", strict=True)
     if temp[0] != TRIM_START or temp[-1] != TRIM_STOP:
         raise MeasureError(f"{name} runs from {temp[0]:g} to {temp[-1]:g} C, not {TRIM_START:g} to {TRIM_STOP:g} C")
     check_reference(problems, name, data)
-    check_reference(problems, seed_name, seed)
     return temp, data["vref"]
 
 
@@ -674,6 +676,9 @@ def trim_plan(directory, phase):
 
 
 def trim(directory):
+    problems = trim_seed_problems(directory)
+    if problems:
+        return [], problems
     slopes, problems = trim_curves(directory, [(slope, 0) for slope in TRIM_SLOPES])
     if problems:
         return [], problems

@@ -82,11 +82,16 @@ LOAD = """* load: 2 pF and one comparator input gate
 cload out 0 2p
 xcmp 0 out 0 0 sg13_lv_nmos w=2u l=1u"""
 
+# both trim codes at 0: the curvature bits of a pmos stage low, and the on and off lines of
+# each slope bit of the nmos stage low and high
+PMOS_STAGE = "0 0 0 ennor_ptat_p"
+NMOS_STAGE = "0 vcc 0 vcc 0 vcc 0 ennor_ptat_n k=2"
+
 STAGES = [
-    ("ennor_ptat_p", "xload vcc 0 pg pc ng out next ennor_ptat_p"),
-    ("ennor_ptat_p", "xload vcc 0 pg pc ng out next ennor_ptat_p"),
-    ("ennor_ptat_p", "xload vcc 0 pg pc ng out next ennor_ptat_n k=2"),
-    ("ennor_ptat_n k=2", LOAD),
+    (PMOS_STAGE, f"xload vcc 0 pg pc ng out next {PMOS_STAGE}"),
+    (PMOS_STAGE, f"xload vcc 0 pg pc ng out next {PMOS_STAGE}"),
+    (PMOS_STAGE, f"xload vcc 0 pg pc ng out next {NMOS_STAGE}"),
+    (NMOS_STAGE, LOAD),
 ]
 
 SIMULATOR_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|aborted|timestep too small|no such vector|"
@@ -246,7 +251,7 @@ def follower_deck(vbe):
         "xbuf vcc 0 ng vbe top top ennor_buffer",
         "xdiv top mid 0 ennor_divider",
         "* first stage as load",
-        "xload vcc 0 pg pc ng mid next ennor_ptat_p",
+        f"xload vcc 0 pg pc ng mid next {PMOS_STAGE}",
     ])
     probes = {"output": "v(mid)", "vbe": "v(vbe)", "top": "v(top)", "idd": "-i(vsup)"}
     return Deck("model_follower", "ENNOR model: follower and divider", circuit, "mid", probes, ("buffer", "divider"),

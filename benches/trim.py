@@ -15,6 +15,11 @@ import measure  # noqa: E402
 WORKERS = 3
 RUN_TIMEOUT = 600
 
+# the npn13G2 with its self-heating node can stop the seed ramp on a timestep error at the
+# end of the supply ramp, and another time step gets past it
+SEED_STEPS = ["2u", "1u", "5u"]
+TIMESTEP_ERROR = re.compile(r"(?i)timestep too small")
+
 CODE_PINS = ["slope0", "slope1", "slope2", "slope3", "curv0", "curv1", "curv2"]
 
 SIMULATOR_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|aborted|timestep too small|no such vector|"
@@ -24,7 +29,8 @@ CIRCUIT = """vsup sup 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
 rsup sup vcc 1k
 xdut vcc 0 out alive fast slope0 slope1 slope2 slope3 curv0 curv1 curv2 ennor
 
-* codes through the controller's output resistance, the fast mode off as in the normal mode
+* codes through the controller's output resistance, on the supply's own ramp as the
+* controller's outputs are, and the fast mode off as in the normal mode
 {codes}
 rfast fast 0 10k
 calive alive 0 5f
@@ -33,23 +39,24 @@ calive alive 0 5f
 cload out 0 2p
 xcmp 0 out 0 0 sg13_lv_nmos w=2u l=1u"""
 
-CONTROL = """.control
-* seed the operating point from a settled ramp at these codes
-tran 2u 3m uic
+# one settled ramp at code 0 seeds the sweeps of every code
+SEED = """.control
+tran {step} 3m uic
 let last = length(v(out)) - 1
 let vref = v(out)[last]
 let idd = -i(vsup)[last]
 echo "vref idd" > {seed}
 echo "$&vref $&idd" >> {seed}
-let index = 0
+echo "seed" > {nets}
 foreach net $seed_nets
   let seed = v($net)[last]
-  alterparam s$&index = $&seed
-  let index = index + 1
+  echo "$&seed" >> {nets}
 end
-reset
+.endc"""
 
-* the first point of the sweep solves from the seeds
+SWEEP = """.control
+{seeds}
+reset
 dc temp {start:g} {stop:g} 5
 let temp = "temp-sweep"
 let vref = v(out)
@@ -58,6 +65,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata {data} temp vref idd
 .endc"""
+
+SEED_NETS = "trim_seed_nets.dat"
 
 
 class BenchError(Exception):
@@ -71,10 +80,10 @@ def code_bits(slope, curvature):
     return slope_bits + curvature_bits
 
 
-def deck(header, netlist, slope, curvature):
+def deck(header, netlist, slope, curvature, control):
     sources = []
     for pin, bit in zip(CODE_PINS, code_bits(slope, curvature)):
-        sources.append(f"v{pin} {pin}_drive 0 dc {{vdd*{bit}}}")
+        sources.append(f"v{pin} {pin}_drive 0 dc {{vdd*{bit}}} pwl(0 0 10u {{vdd*{bit}}})")
         sources.append(f"r{pin} {pin}_drive {pin} 10k")
     lines = [
         f"ENNOR trim search, slope code {slope}, curvature code {curvature}",
@@ -84,42 +93,65 @@ def deck(header, netlist, slope, curvature):
         "",
         CIRCUIT.format(codes="\n".join(sources)),
         "",
-        CONTROL.format(seed=measure.trim_seed_file(slope, curvature), data=measure.trim_file(slope, curvature),
-                       start=measure.TRIM_START, stop=measure.TRIM_STOP),
+        control,
         ".end",
         "",
     ]
     return "\n".join(lines)
 
 
-def simulate(directory, header, netlist, pair):
-    name = f"trim_{measure.trim_label(*pair)}"
-    path = directory / f"{name}.sp"
-    path.write_text(deck(header, netlist, *pair))
-    log = directory / f"{name}.log"
+def run_deck(directory, name, text):
+    path, log = directory / f"{name}.sp", directory / f"{name}.log"
+    path.write_text(text)
     try:
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=directory, stdout=handle,
                                   stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{path.name} did not end within {RUN_TIMEOUT} s")
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice stopped with status {done.returncode} on {path.name}, see {log.name}")
+    return done.returncode, log.read_text(errors="replace")
+
+
+def check_log(name, status, text):
+    if status != 0:
+        raise BenchError(f"ngspice stopped with status {status} on {name}.sp, see {name}.log")
     found = SIMULATOR_ERRORS.search(text)
     if found:
         line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())].strip()
-        raise BenchError(f"{path.name}: ngspice: {line}")
+        raise BenchError(f"{name}.sp: ngspice: {line}")
+
+
+def seed(directory, header, netlist):
+    """The settled node voltages of a ramp at code 0, as alterparam lines."""
+    for step in SEED_STEPS:
+        control = SEED.format(step=step, seed=measure.TRIM_SEED_FILE, nets=SEED_NETS)
+        status, text = run_deck(directory, "trim_seed", deck(header, netlist, 0, 0, control))
+        if not TIMESTEP_ERROR.search(text):
+            break
+    check_log("trim_seed", status, text)
+    values = measure.read_table(directory, SEED_NETS, ["seed"])["seed"]
+    return "\n".join(f"alterparam s{index} = {value:.9g}" for index, value in enumerate(values))
+
+
+def simulate(directory, header, netlist, seeds, pair):
+    name = f"trim_{measure.trim_label(*pair)}"
+    control = SWEEP.format(seeds=seeds, start=measure.TRIM_START, stop=measure.TRIM_STOP,
+                           data=measure.trim_file(*pair))
+    check_log(name, *run_deck(directory, name, deck(header, netlist, *pair, control)))
 
 
 def search(directory, header, netlist):
     # slope codes at curvature 0, curvature codes at the flattest of them, then the predicted pair
+    seeds = seed(directory, header, netlist)
+    problems = measure.trim_seed_problems(directory)
+    if problems:
+        return problems
     with ThreadPoolExecutor(WORKERS) as pool:
         for phase in range(3):
             pairs, problems = measure.trim_plan(directory, phase)
             if problems:
                 return problems
-            for result in [pool.submit(simulate, directory, header, netlist, pair) for pair in pairs]:
+            for result in [pool.submit(simulate, directory, header, netlist, seeds, pair) for pair in pairs]:
                 result.result()
     return []
 

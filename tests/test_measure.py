@@ -248,6 +248,56 @@ def bias_start_files(directory, ibias=None, iinj=None, time=None, irestart=3e-6)
     write_point(directory / "bias_start_restart.dat", irestart=irestart)
 
 
+# trim search: VREF as a line of 45 ppm/C less 15 ppm/C for each slope step, less a droop that
+# doubles every 10 C and reaches 3 mV at 70 C, plus 0.6 mV of the same shape for each curvature
+# step, so that slope code -3 with curvature code 5 is flat
+TRIM_TEMPS = np.arange(0.0, 75.0, 5.0)
+TRIM_UNIT = 15e-6 * 0.55
+TRIM_BASE_SLOPE = 3 * TRIM_UNIT
+TRIM_DROOP = 3e-3
+TRIM_CURVATURE_UNIT = 0.6e-3
+
+
+def trim_shape(temp):
+    return 2 ** ((temp - 70) / 10)
+
+
+def trim_vref(slope, curvature, temp=TRIM_TEMPS):
+    line = (TRIM_BASE_SLOPE + slope * TRIM_UNIT) * (temp - 35)
+    return 0.55 + line + (curvature * TRIM_CURVATURE_UNIT - TRIM_DROOP) * trim_shape(temp)
+
+
+def trim_files(directory, vref=None, idd=None, temp=TRIM_TEMPS, seed=(0.55, 70e-9)):
+    """Every pair of codes, so that the search finds whichever runs it needs."""
+    for slope in measure.TRIM_SLOPES:
+        for curvature in measure.TRIM_CURVATURES:
+            name = measure.trim_file(slope, curvature)
+            curve = trim_vref(slope, curvature, temp) if vref is None else vref(slope, curvature)
+            current = np.full_like(temp, 70e-9) if idd is None else idd(slope, curvature)
+            write(directory / name, ("temp-sweep", temp), ("temp", temp), ("vref", curve), ("idd", current))
+    write_point(directory / "trim_seed.dat", vref=seed[0], idd=seed[1])
+
+
+def trim_box(vref):
+    return (vref.max() - vref.min()) / (vref.mean() * 70) * 1e6
+
+
+def trim_base():
+    # the flattest slope code without curvature correction, by brute force
+    return min(measure.TRIM_SLOPES, key=lambda slope: (trim_box(trim_vref(slope, 0)), abs(slope)))
+
+
+def trim_figures():
+    base = trim_base()
+    pairs = {(slope, 0) for slope in measure.TRIM_SLOPES} | {(base, k) for k in measure.TRIM_CURVATURES}
+    pairs |= {(-3, 5), (-4, 5), (-2, 5)}
+    names = ["slope_code", "curv_code", "tc_ppm", "tc_untrimmed_ppm", "base_slope_code", "lift_mv",
+             "level_shift_pct", "slope_wrong_steps", "bow_wrong_steps", "wrong_steps"]
+    for pair in pairs:
+        names += [f"slope_{measure.trim_label(*pair)}_ppm", f"bow_{measure.trim_label(*pair)}_mv"]
+    return names
+
+
 BUILDERS = {
     "power_up": power_up_files,
     "mismatch": mismatch_files,
@@ -263,6 +313,7 @@ BUILDERS = {
     "buffer_loop": buffer_loop_files,
     "bias_start": bias_start_files,
     "restart": restart_files,
+    "trim": trim_files,
 }
 
 FILES = {
@@ -286,6 +337,8 @@ FILES = {
                     "buffer_loop_seed.dat": ["vbe", "idd"]},
     "bias_start": {"bias_start.dat": ["time", "ibias", "iinj", "idd"], "bias_start_restart.dat": ["irestart"]},
     "restart": {"restart.dat": ["time", "vref", "idd", "clamp"]},
+    "trim": {"trim_s0_c0.dat": ["temp", "vref", "idd"], "trim_seed.dat": ["vref", "idd"],
+             "trim_sm3_c5.dat": ["temp", "vref", "idd"]},
 }
 
 FIGURES = {
@@ -303,6 +356,7 @@ FIGURES = {
     "buffer_loop": ["gain_db", "pm_deg", "offset_mv", "idiv_pa", "idiv_pct"],
     "bias_start": ["t_settle_ms", "inj_pa", "inj_pct", "idd_na", "restart_na"],
     "restart": ["t_restart_ms"],
+    "trim": trim_figures(),
 }
 
 EVERY_FILE = [(bench, name) for bench in FILES for name in FILES[bench]]
@@ -963,6 +1017,136 @@ def test_tempco_seed_window(seed, tmp_path):
 def test_tempco_unusable_sweep_fails(temp, tmp_path):
     tempco_files(tmp_path, temp=temp)
     assert_error("tempco", tmp_path)
+
+
+# trim
+
+def test_trim_finds_flat_pair(tmp_path):
+    trim_files(tmp_path)
+    code, figures, output = run("trim", tmp_path)
+    assert code == 0, output
+    base = trim_base()
+    assert (figures["slope_code"], figures["curv_code"], figures["base_slope_code"]) == (-3, 5, base)
+    assert figures["tc_ppm"] == pytest.approx(0, abs=1e-6)
+    assert figures["tc_untrimmed_ppm"] == pytest.approx(trim_box(trim_vref(0, 0)), rel=1e-9)
+    assert figures["lift_mv"] == pytest.approx(7 * 0.6, rel=1e-9)
+    shape = 0.6 * trim_shape(25) + 0.4 * trim_shape(30)
+    lowest = 0.6 * trim_vref(base, 0, np.array([25.0]))[0] + 0.4 * trim_vref(base, 0, np.array([30.0]))[0]
+    assert figures["level_shift_pct"] == pytest.approx(100 * 7 * TRIM_CURVATURE_UNIT * shape / lowest, rel=1e-9)
+    assert figures["wrong_steps"] == 0
+
+
+def test_trim_slope_and_bow_of_each_run(tmp_path):
+    # lines of 15 ppm/C a slope step, and arches of 0.2 mV less 0.01 mV a curvature step
+    def vref(slope, curvature):
+        arch = (0.2e-3 - 0.01e-3 * curvature) * (1 - ((TRIM_TEMPS - 35) / 35) ** 2)
+        return 0.55 + slope * TRIM_UNIT * (TRIM_TEMPS - 35) + arch
+
+    trim_files(tmp_path, vref=vref)
+    code, figures, output = run("trim", tmp_path)
+    assert code == 0, output
+    mean = 0.55 + 0.2e-3 * np.mean(1 - ((TRIM_TEMPS - 35) / 35) ** 2)
+    assert figures["slope_s2_c0_ppm"] == pytest.approx(30 * 0.55 / mean, rel=1e-9)
+    assert figures["slope_sm5_c0_ppm"] == pytest.approx(-75 * 0.55 / mean, rel=1e-9)
+    assert figures["bow_s0_c0_mv"] == pytest.approx(0.2, rel=1e-6)
+    base = int(figures["base_slope_code"])
+    assert figures[f"bow_{measure.trim_label(base, 7)}_mv"] == pytest.approx(0.13, rel=1e-6)
+    assert figures["wrong_steps"] == 0
+
+
+def test_trim_bow_of_a_sag_is_negative(tmp_path):
+    trim_files(tmp_path, vref=lambda slope, curvature: 0.55 + 1e-4 * ((TRIM_TEMPS - 35) / 35) ** 2)
+    figures = run("trim", tmp_path)[1]
+    assert figures["bow_s0_c0_mv"] == pytest.approx(-0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("unit, lift", [(0.6e-3, 4.2), (-0.6e-3, -4.2)])
+def test_trim_lift_takes_sign_of_curvature(unit, lift, tmp_path):
+    def vref(slope, curvature):
+        return 0.55 + slope * TRIM_UNIT * (TRIM_TEMPS - 35) + curvature * unit * trim_shape(TRIM_TEMPS)
+
+    trim_files(tmp_path, vref=vref)
+    assert run("trim", tmp_path)[1]["lift_mv"] == pytest.approx(lift, rel=1e-9)
+
+
+def test_trim_counts_slope_step_the_wrong_way(tmp_path):
+    def vref(slope, curvature):
+        swapped = {2: 3, 3: 2}.get(slope, slope)
+        return trim_vref(swapped, curvature)
+
+    trim_files(tmp_path, vref=vref)
+    figures = run("trim", tmp_path)[1]
+    assert (figures["slope_wrong_steps"], figures["bow_wrong_steps"], figures["wrong_steps"]) == (1, 0, 1)
+
+
+def test_trim_counts_bow_step_the_wrong_way(tmp_path):
+    # the curvature steps of 4 and 5 are swapped, so the bow rises once
+    def vref(slope, curvature):
+        return trim_vref(slope, {4: 5, 5: 4}.get(curvature, curvature))
+
+    trim_files(tmp_path, vref=vref)
+    figures = run("trim", tmp_path)[1]
+    assert (figures["slope_wrong_steps"], figures["bow_wrong_steps"], figures["wrong_steps"]) == (0, 1, 1)
+
+
+def test_trim_flat_step_within_floor_is_not_wrong(tmp_path):
+    # slope codes 2 and 3 give the same curve but for a 2 uV offset
+    def vref(slope, curvature):
+        return trim_vref(2, curvature) + 2e-6 if slope == 3 else trim_vref(slope, curvature)
+
+    trim_files(tmp_path, vref=vref)
+    assert run("trim", tmp_path)[1]["wrong_steps"] == 0
+
+
+@pytest.mark.parametrize("flat, best", [((-4, 5), (-4, 5)), ((-2, 5), (-2, 5)), ((-3, 5), (-3, 5))])
+def test_trim_best_pair_is_flattest_run(flat, best, tmp_path):
+    # the predicted pair -3, 5 is tilted by 1 ppm/C unless it is the flat one
+    def vref(slope, curvature):
+        if (slope, curvature) == flat:
+            return np.full_like(TRIM_TEMPS, 0.55)
+        curve = trim_vref(slope, curvature)
+        return curve + 1e-6 * 0.55 * (TRIM_TEMPS - 35) if (slope, curvature) == (-3, 5) else curve
+
+    trim_files(tmp_path, vref=vref)
+    figures = run("trim", tmp_path)[1]
+    assert (figures["slope_code"], figures["curv_code"]) == best
+    assert figures["tc_ppm"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("pair", [(0, 0), (-3, 5), (5, 0)])
+@pytest.mark.parametrize("idd", [19e-9, 410e-9])
+def test_trim_run_outside_window_is_gated(pair, idd, tmp_path):
+    trim_files(tmp_path, idd=lambda slope, curvature: np.where(
+        (slope, curvature) == pair and TRIM_TEMPS == 70, idd, 70e-9))
+    assert_gated("trim", tmp_path)
+
+
+@pytest.mark.parametrize("seed", [(0.39, 70e-9), (0.55, 410e-9)])
+def test_trim_seed_window(seed, tmp_path):
+    trim_files(tmp_path, seed=seed)
+    assert_gated("trim", tmp_path)
+
+
+@pytest.mark.parametrize("temp", [np.arange(5.0, 75.0, 5.0), np.arange(0.0, 70.0, 5.0), TRIM_TEMPS[::-1]])
+def test_trim_other_sweep_fails(temp, tmp_path):
+    trim_files(tmp_path, temp=temp, vref=lambda slope, curvature: trim_vref(slope, curvature, temp))
+    assert_error("trim", tmp_path)
+
+
+def test_trim_missing_curvature_run_fails(tmp_path):
+    trim_files(tmp_path)
+    (tmp_path / measure.trim_file(trim_base(), 7)).unlink()
+    assert_error("trim", tmp_path, "cannot read")
+
+
+def test_trim_plan_follows_runs(tmp_path):
+    trim_files(tmp_path)
+    assert measure.trim_plan(tmp_path, 0) == ([(slope, 0) for slope in measure.TRIM_SLOPES], [])
+    base = trim_base()
+    assert measure.trim_plan(tmp_path, 1) == ([(base, k) for k in measure.TRIM_CURVATURES[1:]], [])
+    pairs, problems = measure.trim_plan(tmp_path, 2)
+    assert problems == []
+    assert set(pairs) == {(-3, 5), (-4, 5), (-2, 5)} - {(base, k) for k in measure.TRIM_CURVATURES}
 
 
 # line
