@@ -60,6 +60,25 @@ STACKS = {
         'xpf xpfc',
     ],
 }
+# trim banks
+# the curvature bank of every pmos stage and the slope bank of the output stage get stacks of
+# their own beside the stage's, one n-well for each bit of the slope bank. the sign finger of
+# the slope bank is as long as the pair, so it joins the pair's stack
+TRIM_STACKS = {
+    'ennor_ptat_p': [
+        'xleak0 xleak1 xleak2 | xpass0 xpass1 xpass2',
+    ],
+    'ennor_ptat_n': [
+        'xswitch0 xcopy0 xsteer0 xdump0',
+        'xswitch1 xcopy1 xsteer1 xdump1',
+        'xswitch2 xcopy2 xsteer2 xdump2',
+        'xpass0 xpass1 xpass2 xsignpass',
+    ],
+}
+STACKS['ennor_ptat_n'][0] += ' | xsign'
+for cell, stacks in TRIM_STACKS.items():
+    STACKS[cell] = STACKS[cell] + stacks
+
 TIERS = [
     ['xbias', 'xstart'],
     ['xctat', 'xbuf', 'xdiv', 'xs1'],
