@@ -42,6 +42,7 @@ A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it fro
 | buffer_loop | follower loop broken at its inverting input, seeded AC | `pm_deg`, `gain_db`, offset and divider current |
 | bias_start | current reference and start-up alone, 15 ms transient | `t_settle_ms` of the unit current, injected current, restart probe current |
 | model | block runs and the whole reference over 0 to 70 C, a command bench described under Model | `vref_error_mv`, `tc_ppm`, `sigma_mv`, `vn_uvrms` and others |
+| trim | the whole reference over 0 to 70 C at about 25 pairs of trim codes, a command bench described under Trim search | `slope_code`, `curv_code`, `tc_ppm`, `lift_mv`, `level_shift_pct`, `wrong_steps`, and the slope and bow of every run |
 
 dead_start holds the dead state itself: PG and PC at VDD, NG and the start-up node `xdut.xstart.su` at VSS, each through a conductance of 1 mS of its own, through the supply ramp and until 3 ms. The conductances fall to zero over 10 us with the supply steady, so the start-up sees no supply edge. An ideal switch is not used, because the npn13G2 with its self-heating node stopped the transient on a timestep error at the step, and `.ic` is not used, because a failed operating point drops it. The measurement takes the release where the hold falls through half its height and prints no figure unless VREF and NG are within 0.1 V of VSS there.
 
@@ -105,9 +106,46 @@ The bench prints these figures.
 
 It also writes `model.dat`, with the temperature, the model's VREF and the simulated VREF, for the datasheet. It exits with 1 and prints no figure when ngspice reports an error or falls back to a transient operating point, when a data file is missing, cut or holds a field that is not a number, or when a run leaves its working state. A run has left it when its operating point is more than 1 mV from the end of its ramp, when its supply current leaves 5 to 400 nA (20 to 400 nA for the whole reference), when VBE, I_Q or VREF leaves the windows of the other benches, or when one threshold or area shift moves its output by more than 20 mV or its supply current by more than 50%. The bench takes about 15 s at each corner.
 
+A stage run holds both trim codes at 0, with the curvature bits low and the on and off lines of each slope bit low and high.
+
 In `signoff/ennor.toml` the bench lists the top level and every block, so the top level is the extracted one and the blocks are their schematics. `signoff/ennor_layout.toml` lists the top level alone, and the bench then reads the blocks from `cells/`.
 
 The model's error comes mostly from the bias lines. In the whole reference every block's gate current loads NG and PG, while a block run loads them with two blocks, so NG sits 0.5 mV lower in the whole reference at tt and every stage steps 0.2 to 0.5 mV further. The error is 1.4 mV at tt, 0.6 mV at slow and 3.2 mV at fast, where the gates tunnel most.
+
+## Trim search
+
+The trim has two codes, and both at 0 leave the reference exactly as it is without them. Every other bench holds them at 0 through `benches/normal_mode.inc`.
+
+| Code | Pins | Circuit | Effect |
+|---|---|---|---|
+| slope, two's complement | SLOPE3 (sign) to SLOPE0 | in the output stage `ennor_ptat_n`, three bits of switched current units into OUT and a sign finger beside the diode | a PTAT step of about 15 ppm/C a code, from about -120 to +105 ppm/C against code 0 |
+| curvature | CURV2 to CURV0 | in each PMOS stage `ennor_ptat_p`, off PMOS units of 1, 2 and 4 fingers whose leakage passes into OUT | a lift of VREF that grows about 1.5 times every 10 C, 6.3 mV at 70 C at fast for code 7 |
+
+A slope bit draws a copy of about half the output stage's diode feed from PG and splits it over 16 identical cascode fingers on PC, of which 1, 2 or 4 pass into OUT through an NMOS and the rest go to VSS. A unit is therefore 1/32 of the feed at every corner, which a single narrow copy would not be, because the current density of a narrow PMOS drifts by up to 27% against the 4 um feed over 0 to 70 C. The copy draws its current only while its bit is on. The sign bit switches a 0.3 um by 66 um NMOS finger beside the diode, which lowers the density ratio by as much as eight units raise the current ratio. A curvature unit is a 0.15 um by 4 um PMOS with its gate and source at VDD, passed into OUT by a minimum NMOS whose gate is the bit. While a bit is off, no device on OUT has its gate at VDD, because the gate overlap of such a device alone leaks about 0.5 pA into the node. An on pass gate tunnels about 1.7 pA into OUT at ff and 70 C, which the curvature code carries as a part of its lift.
+
+`benches/trim.py` runs the search on the whole reference through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. One transient run settles the reference from the supply ramp at code 0, as the tempco bench does, and writes its node voltages. Every run after it loads them as the `.nodeset` seeds of `benches/seeds.inc` with `alterparam` and sweeps the temperature from 0 to 70 C in 5 C steps at one pair of codes. The code pins are driven through 10 kohm from sources that ramp with the supply, and FAST is held low as in the normal mode. The search has three phases.
+
+1. Every slope code at curvature code 0.
+2. Every curvature code at the slope code of the flattest curve of phase 1, the base slope code.
+3. The pair whose curve, read as its slope code's curve from phase 1 plus its curvature code's change from phase 2, has the least box temperature coefficient, with the slope codes on either side of it.
+
+The best pair is the run with the least box temperature coefficient. The slope of a run is its least-squares slope over its mean, and its bow the height of VREF at 35 C over the chord from 0 to 70 C. A step against the code is one where the slope falls from a slope code to the next, over phase 1, or the bow rises from a curvature code to the next, over phase 2, by more than 0.1 ppm/C or 5 uV. The solver's tolerances move a curve by a few microvolts between runs, so smaller steps count as flat.
+
+| Figure | Meaning |
+|---|---|
+| `slope_code`, `curv_code`, `tc_ppm` | best pair and its box temperature coefficient |
+| `tc_untrimmed_ppm` | box temperature coefficient at both codes 0 |
+| `base_slope_code` | slope code of phase 2 |
+| `lift_mv` | VREF at 70 C at curvature code 7 less at code 0, at the base slope code |
+| `level_shift_pct` | the same change at 27 C over VREF, from the 5 C points by linear interpolation |
+| `slope_wrong_steps`, `bow_wrong_steps`, `wrong_steps` | steps against the code, and their sum |
+| `slope_LABEL_ppm`, `bow_LABEL_mv` | slope and bow of every run, labelled `s3_c0` for slope code 3 and curvature code 0, `sm5_c2` for -5 and 2 |
+
+`benches/measure.py trim` computes the figures from the run folder, and the bench calls the same functions between its phases. The bench runs three ngspice processes at a time, so it is run with one signoff job, and takes about a minute at each corner on the schematic:
+
+    signoff sim signoff/ennor.toml trim --corner fast -j 1
+
+It exits with 1 and prints no figure when a run reports an error, when a data file is missing or cut, or when the seed ramp or any point of any sweep leaves the working windows of the other benches. The npn13G2 can stop the seed ramp on a timestep error at the end of the supply ramp, so a stopped ramp is run again with a time step of 1 us and then 5 us.
 
 ## Layout
 
@@ -124,6 +162,8 @@ The blocks that need matching are arranged as follows.
 | `ennor_buffer` | the segments of the two inputs alternating, `xinp1 xinn1` up to `xinp8 xinn8`, a dummy at each end |
 | `ennor_divider` | common centroid, two upper segments, the four lower ones, then the other two upper ones, each group in its own n-well |
 | `ennor_ctat` | the four npn13G2 in one row |
+
+`TRIM_STACKS` gives each trim bank stacks of its own beside its stage, the curvature bank of a PMOS stage in one and each slope bit of the output stage in one, with its copy and its 16 cascode fingers in one n-well. The sign finger is as long as the output stage's pair, so it joins the pair's stack.
 
 The wiring is one scheme throughout:
 
