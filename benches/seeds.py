@@ -13,6 +13,15 @@ TOP_NETS = {"vdd": "vcc", "vss": "0", "vref": "out"}
 # gate lines read by gate_share, as its deck names them
 GATE_LINES = {"ng": "ng", "pg": "pg", "pc": "pc", "vr": "vr"}
 
+# inner nodes of the trim banks float behind off devices while the codes are 0, so the end of
+# the ramp does not hold their dc level. seeded there, they stopped the extracted operating
+# point at tt on a NaN in the npn13G2, and unseeded they find their level at once
+UNSEEDED = {
+    "ennor_ptat_p": {"leak0", "leak1", "leak2"},
+    "ennor_ptat_n": {"copy0", "copy1", "copy2", "split0", "split1", "split2", "steer0", "steer1", "steer2",
+                     "sign"},
+}
+
 
 def joined_lines(path):
     lines = []
@@ -64,6 +73,8 @@ def walk(cells, cell, path, outside, nets, gates):
     for words in cells[cell]["devices"]:
         local, child = device_nets(words)
         for net in local:
+            if net in UNSEEDED.get(cell, ()):
+                continue
             if full(net) != "0" and net not in ports and full(net) not in nets:
                 nets.append(full(net))
         instance = f"{path}.{words[0].lower()}"

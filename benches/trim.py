@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import numpy as np  # noqa: E402
 
 # one ngspice thread a run, and this many runs at once
 WORKERS = 3
@@ -67,6 +68,7 @@ wrdata {data} temp vref idd
 .endc"""
 
 SEED_NETS = "trim_seed_nets.dat"
+SEED_INCLUDE = ROOT / "benches" / "seeds.inc"
 
 
 class BenchError(Exception):
@@ -80,7 +82,33 @@ def code_bits(slope, curvature):
     return slope_bits + curvature_bits
 
 
-def deck(header, netlist, slope, curvature, control):
+def flat_top(netlist):
+    """Whether the top level of the netlist holds only devices, as an extracted one does."""
+    lines = [line.split() for line in netlist.read_text().lower().splitlines()]
+    defined = {words[1] for words in lines if len(words) > 1 and words[0] == ".subckt"}
+    inside = False
+    for words in lines:
+        if words and words[0] == ".subckt":
+            inside = words[1] == "ennor"
+        elif words and words[0].startswith(".ends"):
+            inside = False
+        elif inside and words and words[0].startswith("x"):
+            if [word for word in words if "=" not in word][-1] in defined:
+                return False
+    return True
+
+
+def seed_include(directory, netlist):
+    """The seeds of the decks, with the inner nets named as the extracted top level names them."""
+    if not flat_top(netlist):
+        return SEED_INCLUDE
+    path = directory / "trim_seeds.inc"
+    flat = re.sub(r"xdut\.([\w.]+)", lambda found: "xdut." + found[1].replace(".", "_"), SEED_INCLUDE.read_text())
+    path.write_text(flat)
+    return path
+
+
+def deck(header, netlist, seeds, slope, curvature, control):
     sources = []
     for pin, bit in zip(CODE_PINS, code_bits(slope, curvature)):
         sources.append(f"v{pin} {pin}_drive 0 dc {{vdd*{bit}}} pwl(0 0 10u {{vdd*{bit}}})")
@@ -89,7 +117,7 @@ def deck(header, netlist, slope, curvature, control):
         f"ENNOR trim search, slope code {slope}, curvature code {curvature}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT / "benches" / "seeds.inc"}"',
+        f'.include "{seeds}"',
         "",
         CIRCUIT.format(codes="\n".join(sources)),
         "",
@@ -121,11 +149,11 @@ def check_log(name, status, text):
         raise BenchError(f"{name}.sp: ngspice: {line}")
 
 
-def seed(directory, header, netlist):
+def seed(directory, header, netlist, include):
     """The settled node voltages of a ramp at code 0, as alterparam lines."""
     for step in SEED_STEPS:
         control = SEED.format(step=step, seed=measure.TRIM_SEED_FILE, nets=SEED_NETS)
-        status, text = run_deck(directory, "trim_seed", deck(header, netlist, 0, 0, control))
+        status, text = run_deck(directory, "trim_seed", deck(header, netlist, include, 0, 0, control))
         if not TIMESTEP_ERROR.search(text):
             break
     check_log("trim_seed", status, text)
@@ -133,16 +161,17 @@ def seed(directory, header, netlist):
     return "\n".join(f"alterparam s{index} = {value:.9g}" for index, value in enumerate(values))
 
 
-def simulate(directory, header, netlist, seeds, pair):
+def simulate(directory, header, netlist, include, seeds, pair):
     name = f"trim_{measure.trim_label(*pair)}"
     control = SWEEP.format(seeds=seeds, start=measure.TRIM_START, stop=measure.TRIM_STOP,
                            data=measure.trim_file(*pair))
-    check_log(name, *run_deck(directory, name, deck(header, netlist, *pair, control)))
+    check_log(name, *run_deck(directory, name, deck(header, netlist, include, *pair, control)))
 
 
 def search(directory, header, netlist):
     # slope codes at curvature 0, curvature codes at the flattest of them, then the predicted pair
-    seeds = seed(directory, header, netlist)
+    include = seed_include(directory, netlist)
+    seeds = seed(directory, header, netlist, include)
     problems = measure.trim_seed_problems(directory)
     if problems:
         return problems
@@ -151,7 +180,8 @@ def search(directory, header, netlist):
             pairs, problems = measure.trim_plan(directory, phase)
             if problems:
                 return problems
-            for result in [pool.submit(simulate, directory, header, netlist, seeds, pair) for pair in pairs]:
+            for result in [pool.submit(simulate, directory, header, netlist, include, seeds, pair)
+                           for pair in pairs]:
                 result.result()
     return []
 
@@ -166,7 +196,7 @@ def main():
         return 2
 
     try:
-        with measure.np.errstate(divide="raise", invalid="raise", over="raise"):
+        with np.errstate(divide="raise", invalid="raise", over="raise"):
             problems = search(directory, header, netlist)
             figures, more = measure.trim(directory) if not problems else ([], [])
     except (BenchError, measure.MeasureError, FloatingPointError) as error:
@@ -180,7 +210,7 @@ def main():
             print(f"trim: {problem}", file=sys.stderr)
         return 1
     for name, value in figures:
-        if not measure.np.isfinite(value):
+        if not np.isfinite(value):
             print(f"trim: error: {name} is not a finite number", file=sys.stderr)
             return 1
     for name, value in figures:
