@@ -603,6 +603,8 @@ def trim_seed_problems(directory):
 def trim_curve(directory, slope, curvature, problems):
     name = trim_file(slope, curvature)
     data = read_table(directory, name, ["temp", "vref", "idd"], least=3)
+    if data["temp"][0] > data["temp"][-1]:
+        data = {column: values[::-1] for column, values in data.items()}
     temp = data["temp"]
     check_order(temp, f"{name} temp", strict=True)
     if temp[0] != TRIM_START or temp[-1] != TRIM_STOP:

@@ -58,7 +58,7 @@ end
 SWEEP = """.control
 {seeds}
 reset
-dc temp {start:g} {stop:g} 5
+dc temp {start:g} {stop:g} {step:g}
 let temp = "temp-sweep"
 let vref = v(out)
 let idd = -i(vsup)
@@ -68,6 +68,7 @@ wrdata {data} temp vref idd
 .endc"""
 
 SEED_NETS = "trim_seed_nets.dat"
+TEMPERATURE_STEP = 5
 SEED_INCLUDE = ROOT / "benches" / "seeds.inc"
 
 
@@ -161,14 +162,23 @@ def seed(directory, header, netlist, include):
     return "\n".join(f"alterparam s{index} = {value:.9g}" for index, value in enumerate(values))
 
 
-def simulate(directory, header, netlist, include, seeds, pair):
+def sweep_ends(celsius):
+    """The sweep starts at the end nearer the seed's temperature, because a first point 70 C
+    away from the seeds failed its operating point at fast on the extracted netlist."""
+    ends = (measure.TRIM_START, measure.TRIM_STOP)
+    if abs(celsius - measure.TRIM_STOP) < abs(celsius - measure.TRIM_START):
+        ends = ends[::-1]
+    return ends[0], ends[1], TEMPERATURE_STEP if ends[1] > ends[0] else -TEMPERATURE_STEP
+
+
+def simulate(directory, header, netlist, include, seeds, celsius, pair):
     name = f"trim_{measure.trim_label(*pair)}"
-    control = SWEEP.format(seeds=seeds, start=measure.TRIM_START, stop=measure.TRIM_STOP,
-                           data=measure.trim_file(*pair))
+    start, stop, step = sweep_ends(celsius)
+    control = SWEEP.format(seeds=seeds, start=start, stop=stop, step=step, data=measure.trim_file(*pair))
     check_log(name, *run_deck(directory, name, deck(header, netlist, include, *pair, control)))
 
 
-def search(directory, header, netlist):
+def search(directory, header, netlist, celsius):
     # slope codes at curvature 0, curvature codes at the flattest of them, then the predicted pair
     include = seed_include(directory, netlist)
     seeds = seed(directory, header, netlist, include)
@@ -180,7 +190,7 @@ def search(directory, header, netlist):
             pairs, problems = measure.trim_plan(directory, phase)
             if problems:
                 return problems
-            for result in [pool.submit(simulate, directory, header, netlist, include, seeds, pair)
+            for result in [pool.submit(simulate, directory, header, netlist, include, seeds, celsius, pair)
                            for pair in pairs]:
                 result.result()
     return []
@@ -191,13 +201,14 @@ def main():
         directory = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
+        celsius = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
         print(f"trim: error: no corner from signoff: {error}", file=sys.stderr)
         return 2
 
     try:
         with np.errstate(divide="raise", invalid="raise", over="raise"):
-            problems = search(directory, header, netlist)
+            problems = search(directory, header, netlist, celsius)
             figures, more = measure.trim(directory) if not problems else ([], [])
     except (BenchError, measure.MeasureError, FloatingPointError) as error:
         print(f"trim: error: {error}", file=sys.stderr)

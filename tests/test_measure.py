@@ -1127,7 +1127,16 @@ def test_trim_seed_window(seed, tmp_path):
     assert_gated("trim", tmp_path)
 
 
-@pytest.mark.parametrize("temp", [np.arange(5.0, 75.0, 5.0), np.arange(0.0, 70.0, 5.0), TRIM_TEMPS[::-1]])
+def test_trim_descending_sweeps_give_same_figures(tmp_path):
+    trim_files(tmp_path)
+    ascending = run("trim", tmp_path)[1]
+    trim_files(tmp_path, temp=TRIM_TEMPS[::-1],
+               vref=lambda slope, curvature: trim_vref(slope, curvature, TRIM_TEMPS[::-1]))
+    assert run("trim", tmp_path)[1] == pytest.approx(ascending, rel=1e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("temp", [np.arange(5.0, 75.0, 5.0), np.arange(0.0, 70.0, 5.0),
+                                  np.array([0.0, 35.0, 20.0, 70.0])])
 def test_trim_other_sweep_fails(temp, tmp_path):
     trim_files(tmp_path, temp=temp, vref=lambda slope, curvature: trim_vref(slope, curvature, temp))
     assert_error("trim", tmp_path)

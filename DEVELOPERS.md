@@ -123,7 +123,7 @@ The trim has two codes, and both at 0 leave the reference exactly as it is witho
 
 A slope bit draws a copy of about half the output stage's diode feed from PG and splits it over 16 identical cascode fingers on PC, of which 1, 2 or 4 pass into OUT through an NMOS and the rest go to VSS. A unit is therefore 1/32 of the feed at every corner, which a single narrow copy would not be, because the current density of a narrow PMOS drifts by up to 27% against the 4 um feed over 0 to 70 C. The copy draws its current only while its bit is on. The sign bit switches a 0.3 um by 66 um NMOS finger beside the diode, which lowers the density ratio by as much as eight units raise the current ratio. A curvature unit is a 0.15 um by 4 um PMOS with its gate and source at VDD, passed into OUT by a minimum NMOS whose gate is the bit. While a bit is off, no device on OUT has its gate at VDD, because the gate overlap of such a device alone leaks about 0.5 pA into the node. An on pass gate tunnels about 1.7 pA into OUT at ff and 70 C, which the curvature code carries as a part of its lift.
 
-`benches/trim.py` runs the search on the whole reference through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. One transient run settles the reference from the supply ramp at code 0, as the tempco bench does, and writes its node voltages. Every run after it loads them as the `.nodeset` seeds of `benches/seeds.inc` with `alterparam` and sweeps the temperature from 0 to 70 C in 5 C steps at one pair of codes. The code pins are driven through 10 kohm from sources that ramp with the supply, and FAST is held low as in the normal mode. The search has three phases.
+`benches/trim.py` runs the search on the whole reference through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. One transient run settles the reference from the supply ramp at code 0, as the tempco bench does, and writes its node voltages. Every run after it loads them as the `.nodeset` seeds of `benches/seeds.inc` with `alterparam` and sweeps the temperature over 0 to 70 C in 5 C steps at one pair of codes, starting from the end nearer the corner's temperature, because a first point 70 C away from its seeds failed its operating point at fast on the extracted netlist. On an extracted top level the bench names the inner nets of the seeds as signoff does in a plain deck (`xdut.xs1_s` for `xdut.xs1.s`). The code pins are driven through 10 kohm from sources that ramp with the supply, and FAST is held low as in the normal mode. The search has three phases.
 
 1. Every slope code at curvature code 0.
 2. Every curvature code at the slope code of the flattest curve of phase 1, the base slope code.
@@ -141,7 +141,7 @@ The best pair is the run with the least box temperature coefficient. The slope o
 | `slope_wrong_steps`, `bow_wrong_steps`, `wrong_steps` | steps against the code, and their sum |
 | `slope_LABEL_ppm`, `bow_LABEL_mv` | slope and bow of every run, labelled `s3_c0` for slope code 3 and curvature code 0, `sm5_c2` for -5 and 2 |
 
-`benches/measure.py trim` computes the figures from the run folder, and the bench calls the same functions between its phases. The bench runs three ngspice processes at a time, so it is run with one signoff job, and takes about a minute at each corner on the schematic:
+`benches/measure.py trim` computes the figures from the run folder, and the bench calls the same functions between its phases. The bench runs three ngspice processes at a time, so it is run with one signoff job. It takes about a minute at each corner on the schematic and two on the extracted netlist:
 
     signoff sim signoff/ennor.toml trim --corner fast -j 1
 
