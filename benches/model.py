@@ -15,6 +15,7 @@ sys.path.insert(1, str(ROOT / "benches"))
 
 import model  # noqa: E402
 from measure import IDD_MAX, IDD_MIN, VBE_MAX, VBE_MIN, VREF_MAX, VREF_MIN  # noqa: E402
+from seeds import UNSEEDED  # noqa: E402
 from model import Contribution, Device, ModelError  # noqa: E402
 
 # temperature sweep, seed run and noise band
@@ -379,13 +380,21 @@ def control(deck, devices, nets):
     return lines + [".endc"]
 
 
+def seeded(net):
+    """Every net but the floating inner nodes of the trim banks, named as a schematic (xs1.leak0)
+    or an extracted top level (xs1_leak0) names them."""
+    local = net.split(".")[-1]
+    return not any(local == name or local.endswith(f"_{name}") for names in UNSEEDED.values() for name in names)
+
+
 def write_deck(deck, cells, includes, directory):
     circuit = [line.split() for line in deck.circuit.lower().splitlines() if line and not line.startswith("*")]
     placement = Placement()
     place(cells, circuit, placement)
     devices = [device for device in placement.devices if deck.blocks and device[2] in (*deck.blocks, "bias")]
-    lines = [deck.title, *(f'.include "{path}"' for path in includes), *seeding(placement.nets), deck.circuit]
-    lines += control(deck, devices, placement.nets) + [".end", ""]
+    nets = [net for net in placement.nets if seeded(net)]
+    lines = [deck.title, *(f'.include "{path}"' for path in includes), *seeding(nets), deck.circuit]
+    lines += control(deck, devices, nets) + [".end", ""]
     path = Path(directory) / f"{deck.name}.sp"
     path.write_text("\n".join(lines))
     return path, devices
