@@ -119,7 +119,7 @@ The trim has two codes, and both at 0 leave the reference exactly as it is witho
 | Code | Pins | Circuit | Effect |
 |---|---|---|---|
 | slope, two's complement | SLOPE3 (sign) to SLOPE0 | in the output stage `ennor_ptat_n`, three bits of switched current units into OUT and a sign finger beside the diode | a PTAT step of about 15 ppm/C a code, from about -120 to +105 ppm/C against code 0 |
-| curvature | CURV2 to CURV0 | in each PMOS stage `ennor_ptat_p`, off PMOS units of 1, 2 and 4 fingers whose leakage passes into OUT | a lift of VREF that grows about 1.5 times every 10 C, 6.3 mV at 70 C at fast for code 7 |
+| curvature | CURV2 to CURV0 | in each PMOS stage `ennor_ptat_p`, off PMOS units of 1, 2 and 4 fingers whose leakage passes into OUT | a lift of VREF that grows about 1.5 times every 10 C, about 6 mV at 70 C for code 7 at fast and under 1 mV at tt and slow |
 
 A slope bit draws a copy of about half the output stage's diode feed from PG and splits it over 16 identical cascode fingers on PC, of which 1, 2 or 4 pass into OUT through an NMOS and the rest go to VSS. A unit is therefore 1/32 of the feed at every corner, which a single narrow copy would not be, because the current density of a narrow PMOS drifts by up to 27% against the 4 um feed over 0 to 70 C. The copy draws its current only while its bit is on. The sign bit switches a 0.3 um by 66 um NMOS finger beside the diode, which lowers the density ratio by as much as eight units raise the current ratio. A curvature unit is a 0.15 um by 4 um PMOS with its gate and source at VDD, passed into OUT by a minimum NMOS whose gate is the bit. While a bit is off, no device on OUT has its gate at VDD, because the gate overlap of such a device alone leaks about 0.5 pA into the node. An on pass gate tunnels about 1.7 pA into OUT at ff and 70 C, which the curvature code carries as a part of its lift.
 
