@@ -15,6 +15,7 @@ sys.path.insert(1, str(ROOT / "benches"))
 
 import model  # noqa: E402
 from measure import IDD_MAX, IDD_MIN, VBE_MAX, VBE_MIN, VREF_MAX, VREF_MIN  # noqa: E402
+from seeds import UNSEEDED  # noqa: E402
 from model import Contribution, Device, ModelError  # noqa: E402
 
 # temperature sweep, seed run and noise band
@@ -82,11 +83,16 @@ LOAD = """* load: 2 pF and one comparator input gate
 cload out 0 2p
 xcmp 0 out 0 0 sg13_lv_nmos w=2u l=1u"""
 
+# both trim codes at 0: the curvature bits of a pmos stage low, and the on and off lines of
+# each slope bit of the nmos stage low and high
+PMOS_STAGE = "0 0 0 ennor_ptat_p"
+NMOS_STAGE = "0 vcc 0 vcc 0 vcc 0 ennor_ptat_n k=2"
+
 STAGES = [
-    ("ennor_ptat_p", "xload vcc 0 pg pc ng out next ennor_ptat_p"),
-    ("ennor_ptat_p", "xload vcc 0 pg pc ng out next ennor_ptat_p"),
-    ("ennor_ptat_p", "xload vcc 0 pg pc ng out next ennor_ptat_n k=2"),
-    ("ennor_ptat_n k=2", LOAD),
+    (PMOS_STAGE, f"xload vcc 0 pg pc ng out next {PMOS_STAGE}"),
+    (PMOS_STAGE, f"xload vcc 0 pg pc ng out next {PMOS_STAGE}"),
+    (PMOS_STAGE, f"xload vcc 0 pg pc ng out next {NMOS_STAGE}"),
+    (NMOS_STAGE, LOAD),
 ]
 
 SIMULATOR_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|aborted|timestep too small|no such vector|"
@@ -246,7 +252,7 @@ def follower_deck(vbe):
         "xbuf vcc 0 ng vbe top top ennor_buffer",
         "xdiv top mid 0 ennor_divider",
         "* first stage as load",
-        "xload vcc 0 pg pc ng mid next ennor_ptat_p",
+        f"xload vcc 0 pg pc ng mid next {PMOS_STAGE}",
     ])
     probes = {"output": "v(mid)", "vbe": "v(vbe)", "top": "v(top)", "idd": "-i(vsup)"}
     return Deck("model_follower", "ENNOR model: follower and divider", circuit, "mid", probes, ("buffer", "divider"),
@@ -374,13 +380,21 @@ def control(deck, devices, nets):
     return lines + [".endc"]
 
 
+def seeded(net):
+    """Every net but the floating inner nodes of the trim banks, named as a schematic (xs1.leak0)
+    or an extracted top level (xs1_leak0) names them."""
+    local = net.split(".")[-1]
+    return not any(local == name or local.endswith(f"_{name}") for names in UNSEEDED.values() for name in names)
+
+
 def write_deck(deck, cells, includes, directory):
     circuit = [line.split() for line in deck.circuit.lower().splitlines() if line and not line.startswith("*")]
     placement = Placement()
     place(cells, circuit, placement)
     devices = [device for device in placement.devices if deck.blocks and device[2] in (*deck.blocks, "bias")]
-    lines = [deck.title, *(f'.include "{path}"' for path in includes), *seeding(placement.nets), deck.circuit]
-    lines += control(deck, devices, placement.nets) + [".end", ""]
+    nets = [net for net in placement.nets if seeded(net)]
+    lines = [deck.title, *(f'.include "{path}"' for path in includes), *seeding(nets), deck.circuit]
+    lines += control(deck, devices, nets) + [".end", ""]
     path = Path(directory) / f"{deck.name}.sp"
     path.write_text("\n".join(lines))
     return path, devices
