@@ -112,3 +112,24 @@ Each failure met while the first cut was designed, with its cause and the fix th
    * - dead_start at sf, 1.32 V, 70 C printed no figure, because VREF sat at 0.104 V at the release.
      - With the bias held, the leakage of the output stage alone lifted VREF above the dead level of 0.1 V.
      - The bench holds VREF as well. The held state is dead at the three corners and at the sixteen crossings, and the reference settles 0.41 to 0.65 ms after the release (extracted).
+   * - At ff and 70 C the current ratio of each PMOS stage fell from 1.241 at 0 C to 1.203 at 70 C, most of it above 40 C, and VREF bowed by 1.8 mV against its chord.
+     - The NG diode m1 of ennor_bias runs at VDS = VGS, 0.144 V or 4.9 VT at ff and 70 C, where a subthreshold channel loses exp(-VDS/VT), 0.8% of its current, while every NG copy in the stages sits at 0.28 V or more and loses none. NG settles higher, so the sink of stage 1 carries 33 pA more at 70 C than its share of the PG tail at 0 C, 1.842 nA in all, and 29 pA of it arises above 40 C. The diode carries what its sink draws within 6 pA, its own gate current and drain junction. The sinks' 87.5 um segments against the 131.25 um of m1 add a ratio drift of 1.4% that is linear in temperature.
+     - Left at its source in ennor_bias. With the drain of m1 held at 0.3 V by an ideal mirror in a copy of the cells, the bow at fast fell to 0.67 mV, so a cascoded NG diode would remove most of it. The curvature code of the trim corrects it on each die.
+   * - The first slope units of the trim made the slope more negative as the code rose.
+     - Each unit was a single 0.15 um PMOS copy of the 4 um feed. A narrow PMOS at PG carried 2.2 times its share at ff and 0 C and 1.9 times at 70 C, so the units were too large and fell 27% over the sweep, and the step gained a CTAT term larger than its PTAT one.
+     - Each slope bit draws a copy of about half the feed and splits it over 16 identical cascode fingers, of which 1, 2 or 4 pass into OUT.
+   * - Curvature units switched at their source raised the output of each PMOS stage by 1.5 to 4 pA at ff and 70 C with every bit off.
+     - A PMOS unit with its source on the code line keeps its gate at VDD over its drain on OUT, and that overlap tunnels 0.4 to 0.6 pA for each 0.15 um finger.
+     - The units sit at VDD and a minimum NMOS passes each into OUT, so no gate at VDD faces OUT while a bit is off. The off pass leaks under 0.03 pA.
+   * - The trim search stopped on a timestep error in the npn13G2 at the end of the supply ramp, at some codes at tt and slow.
+     - Each code had its own seed ramp with its code lines on, and the self-heating node of the npn13G2 failed at the corner of the supply ramp at some of them, whatever the time step.
+     - One ramp at code 0 seeds every code, and a ramp that stops is run again with another time step.
+   * - On the extracted netlist the operating point after the seed ramp failed at tt on a NaN in the npn13G2, in tempco and in the whole-reference run of the model bench.
+     - The inner nodes of the trim banks float behind off devices while the codes are 0, so their level at the end of the ramp is not their DC level, and as seeds they sent the solver astray.
+     - The seed generator and the model bench leave them out.
+   * - At ff on the extracted netlist the first point of a trim sweep, at 0 C, failed its operating point.
+     - The seeds came from the ramp at 70 C.
+     - Each sweep starts at the end nearer the corner's temperature.
+   * - At ff the best pair of the trim search is at the end of the slope code, slope -8 with curvature 7.
+     - The off-state leakage of the curvature units grows about 1.5 times every 10 C at ff, not twice as the plan assumed, so every curvature code also adds about 20 ppm/C of slope, which the slope code has to take back.
+     - None, because trimmed_tc holds at fast. The trim search figures are in the README.
