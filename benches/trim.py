@@ -158,8 +158,34 @@ def seed(directory, header, netlist, include):
         if not TIMESTEP_ERROR.search(text):
             break
     check_log("trim_seed", status, text)
-    values = measure.read_table(directory, SEED_NETS, ["seed"])["seed"]
-    return "\n".join(f"alterparam s{index} = {value:.9g}" for index, value in enumerate(values))
+    return measure.read_table(directory, SEED_NETS, ["seed"])["seed"]
+
+
+def seed_nets(include):
+    """The nets of the seeds, in the order of their parameters."""
+    nets = []
+    for found in re.finditer(r"set seed_nets = \(([^)]*)\)", Path(include).read_text()):
+        nets += [net for net in found[1].split() if net != "$seed_nets"]
+    return nets
+
+
+def code_seeds(nets, values, slope, curvature):
+    """alterparam lines of the seeds, with the input cell of every high pin on its rails."""
+    # the ramp at code 0 leaves a high pin's ON at VSS and OFF at VDD, and as seeds those
+    # stopped the operating point at tt on a NaN in the npn13G2
+    if len(nets) != len(values):
+        raise BenchError(f"{len(values)} seed values for {len(nets)} seed nets")
+    supply = values[nets.index("vcc")]
+    levels = list(values)
+    for pin, bit in zip(CODE_PINS, code_bits(slope, curvature)):
+        if not bit:
+            continue
+        for index, net in enumerate(nets):
+            if net in (f"xdut.{pin}_on", f"xdut.{pin}_off"):
+                levels[index] = supply if net.endswith("_on") else 0.0
+            elif re.fullmatch(rf"xdut\.x{pin}[._]\w+", net):
+                levels[index] = 0.0
+    return "\n".join(f"alterparam s{index} = {value:.9g}" for index, value in enumerate(levels))
 
 
 def sweep_ends(celsius):
@@ -174,7 +200,8 @@ def sweep_ends(celsius):
 def simulate(directory, header, netlist, include, seeds, celsius, pair):
     name = f"trim_{measure.trim_label(*pair)}"
     start, stop, step = sweep_ends(celsius)
-    control = SWEEP.format(seeds=seeds, start=start, stop=stop, step=step, data=measure.trim_file(*pair))
+    lines = code_seeds(seed_nets(include), seeds, *pair)
+    control = SWEEP.format(seeds=lines, start=start, stop=stop, step=step, data=measure.trim_file(*pair))
     check_log(name, *run_deck(directory, name, deck(header, netlist, include, *pair, control)))
 
 
