@@ -35,10 +35,10 @@ STACKS = {
     ],
     'ennor_start': [
         'xdb xdd xpu xap1 xap2 | xda1 xda2 xdc xpd xipg xipc xinj | xkick~ xgh',
-        'xdr xdra xdrb | xan1 xan2a xan2b',
+        'xdr xdra xdrb | xan1 xan2a xan2b xan2c xan2d xan2e xan2f xan2g xan2h',
     ],
     'ennor_input': [
-        'xp1 xp2 | xn1a xn1b xn2',
+        'xp1 xp2 | xn1a xn1b xn1c xn1d xn1e xn1f xn1g xn1h xn2',
     ],
     'ennor_ctat': [
         'xpq xpqc | xq1+xq2+xq3+xq4',
@@ -60,6 +60,20 @@ STACKS = {
         'xpf xpfc',
     ],
 }
+
+# fast mode
+# the copies and switches of the bias sit in stacks of their own beside the core: the
+# pmos copies and switches in one n-well, the long copies of m1, m2 and the triode in
+# one column, and the minimum switch stacks in another
+FAST_STACKS = [
+    'xp4f xp4fc xp3f xp3fc xfpa xfpb xfpd xfpu xsp',
+    'xm1f xm2f xmrf',
+    'xm2fc xsna xsnb xsnc xsnd xsda xsdb xsdc xsdd xsde xsdf xsdg xsdh '
+    'xsga xsgb xsgc xsgd xsge xsgf xsgg xsgh xsgoa xsgob xsgoc '
+    'xsva xsvb xsvc xsvd xsvk xswa xswb xswc xswd xswe xswf xswg xswh xsvoa xsvob xsvoc',
+]
+STACKS['ennor_bias'] = STACKS['ennor_bias'] + FAST_STACKS
+
 TIERS = [
     ['xbias', 'xstart'],
     ['xctat', 'xbuf', 'xdiv', 'xs1'],
