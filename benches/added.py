@@ -156,7 +156,7 @@ def deck(header, netlist, modes, base):
               "let vref = v(dut_out)", "let idd_added = i(vdut_modes)", "let idd = -i(vdut) - i(vdut_modes)",
               "let vref_base = v(base_out)", "let idd_base = -i(vbase)",
               "set wr_singlescale", "set wr_vecnames",
-              "wrdata added.dat vref idd idd_added vref_base idd_base", ".endc", ".end", ""]
+              "wrdata normal_mode_added.dat vref idd idd_added vref_base idd_base", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -200,7 +200,7 @@ def main():
     except BenchError as error:
         print(f"added: error: {error}", file=sys.stderr)
         return 1
-    (directory / "added_devices.dat").write_text(f"devices\n{count}\n")
+    (directory / "normal_mode_added_devices.dat").write_text(f"devices\n{count}\n")
     return measure.main(["normal_mode_added", "--dir", str(directory)])
 
 

@@ -692,13 +692,13 @@ def mode_step(directory):
 
 
 def normal_mode_added(directory):
-    name = "added.dat"
+    name = "normal_mode_added.dat"
     data = read_table(directory, name, ["time", "vref", "idd", "idd_added", "vref_base", "idd_base"])
-    devices = read_table(directory, "added_devices.dat", ["devices"], rows=1)["devices"][0]
+    devices = read_table(directory, "normal_mode_added_devices.dat", ["devices"], rows=1)["devices"][0]
     time = data["time"]
     check_order(time, f"{name} time", strict=False)
     if devices < 1 or devices != round(devices):
-        raise MeasureError(f"added_devices.dat: {devices:g} devices of the mode circuitry")
+        raise MeasureError(f"normal_mode_added_devices.dat: {devices:g} devices of the mode circuitry")
 
     # the reference and its copy without the mode circuitry, each over the last 1 ms
     start, stop = time[-1] - SETTLED_TAIL, time[-1]
