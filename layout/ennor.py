@@ -74,6 +74,16 @@ FAST_STACKS = [
 ]
 STACKS['ennor_bias'] = STACKS['ennor_bias'] + FAST_STACKS
 
+# the mode controls and the copy lines swing by up to VDD at a change of mode, so their trunks
+# and bus lines go last, beyond VSS. beside VR, the bus of fast_off coupled 69 fF into it and
+# kicked VREF by 2% at the fall of FAST
+MODE_NET = re.compile(r'(^|[._])x?(fast|slope\d|curv\d|alive)(_|$)', re.IGNORECASE)
+
+
+def guards(nets):
+    """The guard of each net, with VSS between the mode nets and the rest."""
+    return {**GUARDS, **{net: 'VSS' for net in nets if MODE_NET.search(net)}}
+
 TIERS = [
     ['xbias', 'xstart'],
     ['xctat', 'xbuf', 'xdiv', 'xs1'],
@@ -390,7 +400,7 @@ def choose_sides(groups):
             for side, net, *_ in unit.terminals:
                 sides[side].add(net)
     for nets in sides.values():
-        nets.update(GUARDS[net] for net in list(nets) if net in GUARDS)
+        nets.update(guard for net, guard in guards(nets).items() if net in nets)
     return {side: order(nets) for side, nets in sides.items()}
 
 
@@ -398,6 +408,8 @@ def order(nets):
     def rank(net):
         if net in FIRST_NETS:
             return (-2, FIRST_NETS.index(net), net)
+        if MODE_NET.search(net):
+            return (len(LAST_NETS), 0, net)
         return (LAST_NETS.index(net) if net in LAST_NETS else -1, 0, net)
     ordered = sorted(nets, key=rank)
     for net in FIRST_NETS:
@@ -467,7 +479,7 @@ def main():
                 if any(unit.kind == 'pmos' for unit in group):
                     layout.box(NWELL, x0 - 0.4, start - 0.1, x0 + width + 0.4, cursor - UNIT_GAP + 0.1)
             for side, nets in sides.items():
-                for net, guard in GUARDS.items():
+                for net, guard in guards(nets).items():
                     if net in nets and (trunks[side][guard], guard) not in ends:
                         ends[trunks[side][guard], guard] = ends[trunks[side][net], net]
             top = max(top, cursor)
