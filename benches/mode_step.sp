@@ -6,8 +6,8 @@ vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vcc 1k
 xdut vcc 0 out alive fast slope0 slope1 slope2 slope3 curv0 curv1 curv2 ennor
 
-* fast mode from the ramp to 3 ms, as the controller starts the reference, then normal mode
-vfast fast_drive 0 pwl(0 0 10u {vdd} 3m {vdd} 3.0001m 0)
+* fast mode from the ramp to 4 ms, as the controller starts the reference, then normal mode
+vfast fast_drive 0 pwl(0 0 10u {vdd} 4m {vdd} 4.0001m 0)
 rfast fast_drive fast 10k
 rslope0 slope0 0 10k
 rslope1 slope1 0 10k
@@ -24,7 +24,7 @@ xcmp 0 out 0 0 sg13_lv_nmos w=2u l=1u
 
 .control
 save out fast vsup#branch
-tran 2u 7m
+tran 2u 8m
 let vref = v(out)
 let idd = -i(vsup)
 let fast = v(fast)

@@ -45,7 +45,7 @@ A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it fro
 | bias_start_fast | as bias_start with FAST_ON at VDD and FAST_OFF at VSS and no restart probe, 5 ms transient | `t_settle_ms` of the unit current, injected current |
 | fast_start | power-up with `ennor_ctrl` in the run, beside a second reference whose FAST is held high, 6 ms transient | `t_settle_ms` to the normal-mode final value, `t_fast_ms`, `t_ready_ms`; of the held reference `vref_fast_v`, `idd_fast_na` and `t_bias_ms`; `step_pct` |
 | fast_restart | as restart, with `ennor_ctrl` in the run, 6 ms transient | `t_restart_ms`, `t_ready_low_ms` |
-| mode_step | one mismatch sample, FAST held from the ramp to 3 ms and low after it, 7 ms transient | `vref_fast_v`, `vref_v`, `step_pct` and its size `step_abs_pct`, `idd_fast_na`, `idd_na` |
+| mode_step | one mismatch sample, FAST held from the ramp to 4 ms and low after it, 8 ms transient | `vref_fast_v`, `vref_v`, `step_pct` and its size `step_abs_pct`, `idd_fast_na`, `idd_na` |
 | normal_mode_added | a command bench, described below | `added_na`, `own_na`, `core_change_na` |
 
 dead_start holds the dead state itself: PG and PC at VDD, NG and the start-up node `xdut.xstart.su` at VSS, each through a conductance of 1 mS of its own, through the supply ramp and until 3 ms. The conductances fall to zero over 10 us with the supply steady, so the start-up sees no supply edge. An ideal switch is not used, because the npn13G2 with its self-heating node stopped the transient on a timestep error at the step, and `.ic` is not used, because a failed operating point drops it. The measurement takes the release where the hold falls through half its height and prints no figure unless VREF and NG are within 0.1 V of VSS there.
