@@ -152,5 +152,5 @@ Each failure met while the first cut was designed, with its cause and the fix th
      - After the start-up's overshoot the loop relaxes with the VR generator, whose node b carries 540 um2 of gate fed by I_U/2, a time constant near 50 us at tt.
      - Attempt 1: copies of one I_U on the PG side with switched gates, 0.313 ms at tt and 0.312 ms at fast. Attempt 2: PG-side copies of 7 I_U from short segments, 0.243 ms at tt and 0.174 ms at fast, but a mode step of -3.8% at tt. Attempt 3, taken: 0.323, 0.214 and 0.380 ms. With VR forced to its final value by an ideal source the fast bias start is 0.12 to 0.13 ms at tt, so the VR generator must be widened in the fast mode too. The row stays missed.
    * - With NG held at VSS for 100 us and the controller in the run, ready stays high and FAST low (fast_restart), and the restart is the normal one.
-     - ALIVE does not fall for the two clock cycles that the controller's synchroniser needs. While NG is clamped, PG has not yet risen and the detector output stays high.
+     - ALIVE does not fall for the two clock cycles that the controller's synchroniser needs. With the earlier detector the detector output stayed above 0.69 V through the clamp, because PG had not yet risen. With the present one the detector output was not traced. The injector pulls PG towards the clamped NG, which turns the PMOS copy of the detector on.
      - None yet. The row stays missed at every corner.
