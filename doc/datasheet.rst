@@ -10,6 +10,8 @@ ENNOR is a resistorless sub-bandgap voltage reference for the always-on domain o
 
 A deep-triode nanoamp current reference biases every block, and a start-up of its own starts it with or without a supply edge. The circuit contains no resistor and no trim.
 
+The figures of this datasheet were run on the signed-off reference, before the modes, the loop-current detector of the start-up and the trim were added. The figures of the present design are in the README, and the datasheet is run again with the second step of the modes.
+
 Features
 --------
 
