@@ -1,6 +1,6 @@
 # ENNOR
 
-ENNOR is a resistorless sub-bandgap voltage reference for the always-on domain of a wearable sensor chip in IHP SG13G2. It delivers about 0.56 V from a 1.08 to 1.32 V supply over 0 to 70 C, into the 2 pF input of a wake-up comparator and a battery monitor, and draws about 56 nA at typical. Every figure is untrimmed.
+ENNOR is a resistorless sub-bandgap voltage reference for the always-on domain of a wearable sensor chip in IHP SG13G2. It delivers about 0.56 V from a 1.08 to 1.32 V supply over 0 to 70 C, into the 2 pF input of a wake-up comparator and a battery monitor, and draws about 58 nA at typical. A fast-settling bias mode for starts and restarts and a slope and curvature trim are set by a small SystemVerilog controller, ennor_ctrl, on the reference's own VDD. Every figure of the specification is taken in the normal mode with both trim codes at 0, so it is untrimmed.
 
 The output is half the base-emitter voltage of four parallel npn13G2 devices plus four subthreshold source-coupled-pair steps:
 
@@ -73,40 +73,60 @@ While rst_n is low the controller holds fast at 1, both codes at 0 and ready at 
 
 ## Results
 
-The model figures come from the model bench (`signoff sim signoff/ennor.toml model --corner CORNER`), which fits the model of `model/` to block runs at the corner and compares it with the extracted reference. The schematic figures come from `signoff sim signoff/ennor.toml BENCH --schematic`, which runs every row at its own corners, with 50 mismatch samples. The extracted figures come from `signoff run signoff/ennor.toml`, which simulates the extracted top level wherever a bench places it (the rows marked "blocks" place single blocks and are schematic runs in both columns), and the drawn rows from `signoff run signoff/ennor_layout.toml`. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives at wcs) and fast (ff, 1.32 V, 70 C, passives at bcs). Each cell gives tt / slow / fast. A dash marks a row that the model does not cover.
+Every row of the specification is judged in the normal mode with both trim codes at 0. The figures below come from `signoff sim signoff/ennor.toml BENCH --corner tt,slow,fast` runs of the present design on its extracted netlist, except the rows marked "blocks", which place single blocks and run on the schematic, and the model rows, which come from the model bench. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives at wcs) and fast (ff, 1.32 V, 70 C, passives at bcs). Each cell gives tt / slow / fast. `signoff run signoff/ennor.toml` runs every row, and its table is `build/signoff/ennor/spec/table.md`.
 
-| Row | Bench | Model | Schematic | Extracted | Limit | Status |
-|---|---|---|---|---|---|---|
-| vref_typical | power_up | 0.557 V | 0.558 V | 0.558 V | 0.52 to 0.60 V | met |
-| vref_corners | power_up | 0.557 / 0.571 / 0.547 V | 0.558 / 0.572 / 0.550 V | 0.558 / 0.572 / 0.550 V | 0.50 to 0.62 V | met |
-| supply_current | power_up | - | 55.5 nA | 55.6 nA | at most 200 nA | met |
-| startup | power_up | - | 0.40 / 0.29 / 0.46 ms | 0.46 / 0.54 / 0.53 ms | at most 2 ms | met |
-| tc_box, tc_box_drawn | tempco | 12.1 / 17.9 / 37.2 ppm/C | 5.4 / 14.6 / 52.0 ppm/C | 5.3 / 14.4 / 50.4 ppm/C | at most 150 ppm/C | met |
-| mismatch_sigma | mismatch, 50 samples | 0.87 / 0.83 / 0.97% | 0.80% | 0.79% | at most 1% | met |
-| line_regulation, line_regulation_drawn | line | - | 0.28 / 0.29 / 0.48 %/V | 0.28 / 0.29 / 0.41 %/V | at most 1 %/V | met |
-| psrr_100hz, psrr_100hz_drawn | psrr, slow | - | 53.9 dB at 0 C, 53.1 dB at 70 C | 55.3 dB at 0 C, 55.6 dB at 70 C | at least 35 dB | met |
-| buffer_phase_margin | buffer_loop (blocks) | - | 76.9 / 77.2 / 78.6 deg | same run | at least 60 deg | met |
-| bias_startup | bias_start (blocks) | - | 0.36 / 0.35 / 0.48 ms | same run | at most 1 ms | met |
-| model_tracking, model_tracking_drawn | model | - | 1.36 mV | 1.38 mV | at most 2 mV | met |
-| dead_start | dead_start | - | 0.41 / 0.85 / 0.48 ms | 0.46 / 0.54 / 0.55 ms | at most 2 ms | met |
-| startup_slow_ramp | startup_slow_ramp | - | 0.01 / 0.17 / 0 ms | 0.16 / 0.06 / 0.18 ms | at most 2 ms | met |
-| restart_steady | restart | - | 0.42 / 0.81 / 0.32 ms | 0.58 / 1.35 / 0.42 ms | at most 2 ms | met |
-| restart_brown_out | brown_out | - | 0.16 / 0.16 / 0.13 ms | 0.28 / 0.33 / 0.13 ms | at most 2 ms | met |
-| restart_fast_low_supply | restart, fast at 1.08 V | - | 0.44 ms | 0.49 ms | at most 2 ms | met |
-| model_tc | model | 12.1 ppm/C | - | - | at most 150 ppm/C | met |
-| tc_typical (stretch) | tempco | 12.1 ppm/C | 5.4 ppm/C | 5.3 ppm/C | at most 60 ppm/C | met |
-| noise_0p1_10hz (stretch) | noise | 81.3 / 83.4 / 81.3 uVrms | 81.2 uVrms | 81.3 uVrms | at most 50 uVrms | missed |
-| vref_peak (stretch) | power_up | - | 0.558 / 0.577 / 0.550 V | 0.558 / 0.578 / 0.550 V | at most 0.65 V | met |
-| gate_share (stretch) | gate_share (blocks) | - | 2.7 / 0.9 / 8.7% | same run | at most 3% | missed at fast |
-| gate_share_fast_low_supply (stretch) | gate_share (blocks), fast at 1.08 V | - | 8.7% | same run | at most 3% | missed |
+### Normal mode
 
-The rows from dead_start on are the project's own. The model rows are judged at tt alone. model_tc is the model's own temperature coefficient, and a planted fault in a stage diode must move it past its limit. The model's mismatch comes from Pelgrom's law on every device with the sensitivities of the block runs, and its noise from a `.noise` run of each block referred to VREF. At tt it gives 69.0 uVrms of the noise to ennor_bias, 20.2 to 23.0 uVrms to each stage, 5.5 to the divider, 5.3 to the follower and 3.1 to the bipolar. The start-up times count to VREF within 1% of its final value: dead_start from the release of a held dead state with the supply steady, startup_slow_ramp from the end of a 1 ms ramp, and the restart rows from the release of NG or the return of the supply. The crossings of the corners are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`. `signoff/pending` gives each open row with its reason.
+| Row | Bench | Figure | Limit | Status |
+|---|---|---|---|---|
+| vref_typical, vref_corners | power_up | 0.558 / 0.572 / 0.550 V | 0.52 to 0.60 V at tt, 0.50 to 0.62 V | met |
+| supply_current | power_up | 58.2 nA at tt | at most 200 nA | met |
+| startup | power_up | 0.48 / 0.52 / 0.56 ms | at most 2 ms | met |
+| tc_box | tempco | 5.6 / 14.3 / 52.6 ppm/C | at most 150 ppm/C | met |
+| mismatch_sigma | mismatch, 50 samples, schematic | 0.87% at tt | at most 1% | met |
+| line_regulation | line | 0.28 to 0.46 %/V | at most 1 %/V | met |
+| psrr_100hz | psrr, slow at 0 and 70 C | 55.0 and 55.2 dB | at least 35 dB | met |
+| buffer_phase_margin | buffer_loop (blocks) | 76.9 to 78.6 deg | at least 60 deg | met |
+| bias_startup | bias_start (blocks) | 0.38 / 0.36 / 0.51 ms | at most 1 ms | met |
+| model_tracking | model | 1.36 mV at tt | at most 2 mV | met |
+| dead_start | dead_start | 0.47 / 0.53 / 0.56 ms | at most 2 ms | met |
+| partial_start | partial_start, NG held at 0 to 0.2 V | at most 0.46 / 0.55 / 0.56 ms | at most 2 ms | met |
+| startup_slow_ramp | startup_slow_ramp | at most 0.14 ms | at most 2 ms | met |
+| restart_steady | restart | 0.49 / 0.42 / 0.56 ms | at most 2 ms | met |
+| restart_brown_out | brown_out | at most 0.38 ms | at most 2 ms | met |
+| restart_fast_low_supply | restart, fast at 1.08 V | 0.55 ms | at most 2 ms | met |
+| model_tc | model | 11.4 ppm/C at tt | at most 150 ppm/C | met |
+| tc_typical (stretch) | tempco | 5.6 ppm/C | at most 60 ppm/C | met |
+| noise_0p1_10hz (stretch) | noise | 81.2 uVrms at tt | at most 50 uVrms | missed |
+| vref_peak (stretch) | power_up | 0.60 / 0.58 / 0.66 V | at most 0.65 V | missed at fast |
+| gate_share (stretch) | gate_share (blocks) | 9.0% at fast | at most 3% | missed at fast |
+
+### Modes
+
+| Row | Bench | Figure | Limit | Status |
+|---|---|---|---|---|
+| fast_startup | fast_start, ennor_ctrl in the run | 0.16 / 0.42 / 0.31 ms | at most 0.25 ms | met at tt, missed at slow and fast |
+| fast_restart | fast_restart, ennor_ctrl in the run | 0.50 ms at tt, 0.57 ms at fast | at most 0.3 ms | missed |
+| bias_start_fast | bias_start_fast (blocks) | 0.28 / 0.18 / 0.34 ms | at most 0.1 ms | missed |
+| fast_current | fast_start | 86.7 / 92.6 / 86.4 nA | at most 300 nA | met |
+| mode_step | mode_step | 0.06 / 0.89 / 2.51% | at most 1% | met at tt and slow, missed at fast |
+| mode_step_sigma | mode_step, 50 samples at tt | 0.60% | at most 1% | met |
+| normal_mode_added | normal_mode_added, fast | 0.69 nA | at most 1 nA | met |
+| trimmed_tc | trim | 2.6 / 3.1 / 17.8 ppm/C | at most 20 ppm/C | met |
+| trim_monotonic | trim | 0 / 0 / 0 steps | 0 | met |
+| curvature_range | trim, fast | 5.71 mV | at least 4 mV | met |
+| trim_level | trim | 0.015 / 0.002 / 0.175% | at most 0.5% | met |
+| ctrl_bench_failures, ctrl_bench_checks | ctrl_bench | 0 failures in 299131 checks | 0, at least 1000 | met |
+| ctrl_reset | ctrl_reset | 0 unknown outputs | 0 | met |
+| ctrl_route_violations and the four slacks | the controller's flow | not built | 0, at least 0 ns | pending |
+
+The trim search picks slope code -1 and curvature code 6 at tt, 1 and 1 at slow, and -8 and 5 at fast, from untrimmed box coefficients of 5.6, 14.3 and 52.6 ppm/C. At fast the best pair sits at the end of the slope code. The fast mode raises VREF at the end of the fast phase by 0.06% at tt and lowers it by 2.5% at fast, because the gate current on NG is shared by the copies in the fast mode. `signoff/pending` gives each open row with its reason and best figure, and `doc/failures.rst` the attempts. The crossings of the corners are in `doc/crossings.rst`, and `doc/datasheet.rst` is the datasheet of the reference before the modes.
 
 ## Layout
 
 ![Drawn reference](doc/ennor_layout.png)
 
-`layout/ennor.py` draws the reference from the kit's PCells and its npn13G2 cell into `build/gds/ennor.gds` (`make layout`). The drawing is 341 um by 145 um, 0.049 mm2, and passes the kit's DRC deck with no errors and LVS against `cells/`. `layout/rules.py` measures the latch-up tie distance and the wide-metal spacing rules on it (`make rules`). The extraction finds 2.48 pF of wiring in all. MID sees 51 fF to TOP and 47 fF to VSS from its wiring, which TOP guards, and under 0.1 fF to VDD. The n-well of the lower divider half sits at MID, and its junction capacitance to the substrate is not in the extracted netlist.
+`layout/ennor.py` draws the reference from the kit's PCells and its npn13G2 cell into `build/gds/ennor.gds` (`make layout`). The drawing is 514.5 um by 218.2 um, 0.112 mm2, and passes the kit's DRC deck with no errors and LVS against `cells/` (`signoff run signoff/ennor_layout.toml`). `layout/rules.py` measures the latch-up tie distance and the wide-metal spacing rules on it (`make rules`). The fast-mode copies, the trim banks and the inverters of the mode inputs are placed at first-cut quality in stacks of their own (`FAST_STACKS`, `TRIM_STACKS`), and the mode nets are wired beyond a VSS trunk of their own, away from VR and MID. Their matching and the final floorplan come with the second step of the modes. The n-well of the lower divider half sits at MID, and its junction capacitance to the substrate is not in the extracted netlist.
 
 ## Using the project
 
