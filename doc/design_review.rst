@@ -479,3 +479,43 @@ The signed-off reference was run on a clean clone and at further corners, crossi
      - note
      - The slope and curvature trim, case 77.
      - trim at tt, slow and fast
+
+Review of the modes
+-------------------
+
+The Modes section of the plan was reviewed by one reviewer, who read the specification, the plan and the cells of the drawn reference and worked each case by hand from the kit's model cards, its standard-cell Liberty files and the stock flow's platform settings. Nothing was simulated in that review. The plan was changed as each fix says, and the last column gives the project's runs of the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 74
+     - Typical, one mismatch sample, a fast mode built from copies sized by W/L alone. The copies set the PG-to-NG ratio together with the originals, and a ratio error enters VREF about eight times (about 0.27 V per unit). The copies' 4 to 6% current sigma gives a step of about 16 mV (2.9%) between the modes, and even perfect copies leave the originals' own 1.3% ratio error, a 0.5% sigma. A 0.2% budget on the step cannot hold while ready stays high through it.
+     - high
+     - VREF is not held valid in the fast mode. ready falls while fast is 1 and rises SETTLE_CYCLES after fast falls. The step is budgeted at 1%, with its sigma printed from a mismatch run, and the start-up row counts to within 1% of the normal-mode value after FAST falls. The wake input is dropped.
+     - ctrl_bench (ctrl_bench_failures, ctrl_bench_checks); mode_step at tt, slow and fast, 0.06, 0.89 and 2.51%, missed at fast and pending; mode_step_sigma over 50 mismatch samples at tt, 0.60%; fast_startup, 0.16 ms at tt, 0.42 and 0.31 ms at slow and fast, missed there and pending
+   * - 75
+     - Typical, 1.2 V, 25 C, from the typical standard-cell Liberty. Twenty reset flops leak about 9.5 nA and 40 gates with a clock gate 3 to 5 nA more. The stock flow fills with decap cells, whose gates leak about 50 pA/um2, so 6000 um2 of fill at 20% utilisation draws up to 300 nA on the reference's VDD, and no ngspice run sees it, because the controller runs as RTL.
+     - high
+     - Zero-leakage filler cells (sg13g2_fill_1 and sg13g2_fill_2), never decaps. The flow's command bench prints the routed controller's leakage and clock current at typical, and a budget of 20 nA holds them.
+     - Not yet covered. The flow is not built, so ctrl_leakage and the five locked flow rows stand in the pending list.
+   * - 76
+     - After power-up the counts end and the clock gate closes. A later load or fall of alive reaches synchroniser flops that get no clock edge, so it is lost. Opening the gate from the raw request instead is asynchronous to clk and can send a runt clock to every flop.
+     - high
+     - The synchronisers, their edge flops and the output flops run on the free clock, and only the counter sits behind the gate.
+     - ctrl_bench: 60000 cycles with quiet stretches of up to 3000 cycles, so that loads and falls of alive arrive long after the counts have ended, 299131 checks and no failure; the planted fault ctrl_alive_keeps_ready fails it
+   * - 77
+     - Fast corner, box 50 ppm/C, bow 1.66 mV, PMOS stages flat below 40 C. A term that grows twofold every 10 C is an eighth of its 70 C value at 40 C, so it cannot undo the 0 to 40 C rise, and the best curvature code alone leaves about 34 ppm/C.
+     - medium
+     - The trim gains a slope part, a stepped current ratio in one stage, beside the curvature part. The trim search picks the slope code and then the curvature code.
+     - trim at tt, slow and fast: the best pairs (-1, 6), (1, 1) and (-8, 5) give 2.6, 3.1 and 17.8 ppm/C with no step the wrong way, and curvature code 7 lifts VREF at 70 C by 5.71 mV at fast (trimmed_tc, trim_monotonic, curvature_range, trim_level)
+   * - 78
+     - A bias that collapses with VDD present (the restart case, or a dip that the chip's power-on reset does not see). rst_n stays high, so ready stays 1 and fast 0 while VREF is invalid for up to 2 ms, and the restart runs in the slow mode.
+     - medium
+     - ennor gains ALIVE from a detector of the loop's current, through an inverter pair. The controller synchronises it and treats its fall as a reset of the sequence, so the restart runs in the fast mode with ready low.
+     - Not yet covered. fast_restart with the controller in the run shows that ALIVE does not fall for the two clock cycles that the synchroniser needs while NG is clamped, so ready stays high and the restart runs in the normal mode, 0.50 ms at tt and 0.57 ms at fast. The row stands in the pending list. The controller's side is covered by ctrl_bench and the planted fault ctrl_alive_keeps_ready
