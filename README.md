@@ -137,4 +137,4 @@ Two commands do all the set-up on a fresh machine:
     make          # the layout, then the extracted reference at typical: VREF, supply current, temperature coefficient
     make check    # the tests, the layout and its rule measurement, signoff run on each configuration in signoff/, the pending list
 
-`make datasheet` runs the benches of the datasheet and draws its plots into `doc/` (about 10 minutes on 8 cores). `.ci/run` installs what the project uses and runs `make check`. `doc/datasheet.rst` is the product's datasheet. `DEVELOPERS.md` describes the benches, the measurements and the model, `doc/design_review.rst` the reviews of the plan, of the first cut, of the start-up changes, of the bias rework and of the drawn reference, `doc/crossings.rst` the crossing runs, and `doc/failures.rst` the design failures met on the way.
+`make datasheet` runs the benches of the datasheet and draws its plots into `doc/` (about 10 minutes on 8 cores). `.ci/run` installs what the project uses and runs `make check`. `doc/datasheet.rst` is the product's datasheet. `DEVELOPERS.md` describes the benches, the measurements and the model, `doc/design_review.rst` the reviews of the plan, of the first cut, of the start-up changes, of the bias rework, of the drawn reference, of the signed-off reference and of the modes, `doc/crossings.rst` the crossing runs, and `doc/failures.rst` the design failures met on the way.
