@@ -40,9 +40,6 @@ LEVEL_TOLERANCE = 0.03
 PSRR_FREQUENCY = 100.0
 NOISE_LOW = 0.1
 NOISE_HIGH = 10.0
-LOGIC_LEVEL = 0.5
-# the fast-mode window of mode_step stops short of the fall of fast, whose edge draws microamps
-EDGE_GUARD = 10e-6
 
 # a fitted curvature below this fraction of the largest vref counts as zero,
 # because exactly linear data still fits with a rounding-sized curvature
@@ -403,23 +400,21 @@ def brown_out(directory):
     return recovery("brown_out.dat", data, dip, restore)
 
 
-def clamp_window(data, name):
-    # the clamp holds NG at VSS while its control is above half its height
+def restart(directory):
+    data = read_table(directory, "restart.dat", ["time", "vref", "idd", "clamp"])
     time, clamp = data["time"], data["clamp"]
-    check_order(time, f"{name} time", strict=False)
+    check_order(time, "restart.dat time", strict=False)
+
+    # the clamp holds NG at VSS while its control is above half its height
     level = CLAMP_LEVEL * clamp.max()
     high = np.nonzero(clamp > level)[0]
     if clamp.max() <= 0 or high.size == 0:
-        raise MeasureError(f"{name}: the clamp never closes")
+        raise MeasureError("restart.dat: the clamp never closes")
     low = np.nonzero(clamp[high[0]:] < level)[0]
     if low.size == 0:
-        raise MeasureError(f"{name}: the clamp never opens again")
-    return crossing(time, clamp, high[0], level), crossing(time, clamp, high[0] + low[0], level)
-
-
-def restart(directory):
-    data = read_table(directory, "restart.dat", ["time", "vref", "idd", "clamp"])
-    close, release = clamp_window(data, "restart.dat")
+        raise MeasureError("restart.dat: the clamp never opens again")
+    close = crossing(time, clamp, high[0], level)
+    release = crossing(time, clamp, high[0] + low[0], level)
     return recovery("restart.dat", data, close, release)
 
 
@@ -532,197 +527,28 @@ def buffer_loop(directory):
     ], []
 
 
-def bias_settle(directory, name):
-    data = read_table(directory, name, ["time", "ibias", "iinj", "idd"])
+def bias_start(directory):
+    data = read_table(directory, "bias_start.dat", ["time", "ibias", "iinj", "idd"])
+    probe = read_table(directory, "bias_start_restart.dat", ["irestart"], rows=1)
     time = data["time"]
-    check_order(time, f"{name} time", strict=False)
+    check_order(time, "bias_start.dat time", strict=False)
     final = tail_mean(time, data["ibias"], TAIL_FRACTION)
 
     problems = []
-    check_window(problems, f"{name} final ibias", final, IBIAS_MIN, IBIAS_MAX, "nA")
+    check_window(problems, "bias_start.dat final ibias", final, IBIAS_MIN, IBIAS_MAX, "nA")
     if problems:
         return [], problems
     settle, reason = settle_time(time, data["ibias"], final)
     if reason:
-        return [], [f"gate: {name} ibias {reason}"]
+        return [], [f"gate: bias_start.dat ibias {reason}"]
     injected = tail_mean(time, data["iinj"], TAIL_FRACTION)
     return [
         ("t_settle_ms", settle * 1e3),
         ("inj_pa", injected * 1e12),
         ("inj_pct", 100 * injected / final),
         ("idd_na", tail_mean(time, data["idd"], TAIL_FRACTION) * 1e9),
+        ("restart_na", probe["irestart"][0] * 1e9),
     ], []
-
-
-def bias_start(directory):
-    probe = read_table(directory, "bias_start_restart.dat", ["irestart"], rows=1)
-    figures, problems = bias_settle(directory, "bias_start.dat")
-    if problems:
-        return figures, problems
-    return figures + [("restart_na", probe["irestart"][0] * 1e9)], []
-
-
-def bias_start_fast(directory):
-    return bias_settle(directory, "bias_start_fast.dat")
-
-
-def logic_level(*signals):
-    # the controls swing between the rails, so half the highest of them is mid-rail
-    level = LOGIC_LEVEL * max(signal.max() for signal in signals)
-    if level <= 0:
-        raise MeasureError("the mode controls never rise above VSS")
-    return level
-
-
-def held_mean(time, values, start, stop, low, high, unit, where, problems):
-    inside = (time >= start) & (time <= stop)
-    check_window(problems, f"{where} over its window", values[inside], low, high, unit)
-    mean = interval_mean(time, values, start, stop)
-    change = drift(time, values, start, stop)
-    if abs(change) > DRIFT_LIMIT * abs(mean):
-        problems.append(f"gate: {where} moves by {abs(change) / abs(mean):.3%} over its window, "
-                        f"more than {DRIFT_LIMIT:.2%}")
-    return mean
-
-
-def start_sequence(time, fast, ready, name):
-    """The fall of fast and the rise of ready after it, each once and for good."""
-    level = logic_level(fast, ready)
-    high = fast > level
-    if not high[0]:
-        return None, None, [f"gate: {name} fast is not high at the start"]
-    low = np.nonzero(~high)[0]
-    if low.size == 0:
-        return None, None, [f"gate: {name} fast never falls"]
-    if high[low[0]:].any():
-        return None, None, [f"gate: {name} fast rises again after its fall"]
-    up = ready > level
-    if up[:low[0]].any():
-        return None, None, [f"gate: {name} ready rises before fast falls"]
-    rises = np.nonzero(up)[0]
-    if rises.size == 0:
-        return None, None, [f"gate: {name} ready never rises"]
-    if not up[rises[0]:].all():
-        return None, None, [f"gate: {name} ready falls again after its rise"]
-    return crossing(time, fast, low[0], level), crossing(time, ready, rises[0], level), []
-
-
-def fast_start(directory):
-    name = "fast_start.dat"
-    data = read_table(directory, name, ["time", "vref", "idd", "fast", "ready", "vref_hold", "idd_hold"])
-    time = data["time"]
-    vref, idd, problems = final_state(name, data)
-    held = {"time": time, "vref": data["vref_hold"], "idd": data["idd_hold"]}
-    vref_fast, idd_fast, held_problems = final_state(f"{name} held in the fast mode", held)
-    figures = [("vref_v", vref), ("idd_na", idd * 1e9), ("vref_fast_v", vref_fast), ("idd_fast_na", idd_fast * 1e9)]
-    problems += held_problems
-    if problems:
-        return figures, problems
-
-    fall, rise, problems = start_sequence(time, data["fast"], data["ready"], name)
-    if problems:
-        return figures, problems
-    figures += [("t_fast_ms", fall * 1e3), ("t_ready_ms", rise * 1e3),
-                ("step_pct", 100 * (vref_fast - vref) / vref)]
-
-    # the bias start of the held reference, read from its supply current
-    settle, reason = settle_time(time, data["idd_hold"], idd_fast)
-    if reason:
-        return figures, [f"gate: {name} idd of the held reference {reason}"]
-    figures.append(("t_bias_ms", settle * 1e3))
-    return settled(name, data, vref, figures)
-
-
-def fast_restart(directory):
-    name = "fast_restart.dat"
-    data = read_table(directory, name, ["time", "vref", "idd", "clamp", "fast", "ready"])
-    time, ready = data["time"], data["ready"]
-    close, release = clamp_window(data, name)
-    figures, problems = recovery(name, data, close, release)
-    if problems:
-        return figures, problems
-
-    # ready must be high before the collapse, drop after it and return once for good
-    level = logic_level(data["fast"], ready)
-    up = ready > level
-    before = (time >= close - BEFORE_DIP) & (time < close)
-    if not up[before].all():
-        return figures, [f"gate: {name} ready is not high before the collapse"]
-    down = np.nonzero((time >= close) & ~up)[0]
-    if down.size == 0:
-        return figures, [f"gate: {name} ready stays high through the collapse"]
-    back = np.nonzero(up[down[0]:])[0]
-    if back.size == 0:
-        return figures, [f"gate: {name} ready never returns"]
-    if not up[down[0] + back[0]:].all():
-        return figures, [f"gate: {name} ready falls again after its return"]
-    fall = crossing(time, ready, down[0], level)
-    rise = crossing(time, ready, down[0] + back[0], level)
-    return figures + [("t_ready_low_ms", (rise - fall) * 1e3)], []
-
-
-def mode_step(directory):
-    name = "mode_step.dat"
-    data = read_table(directory, name, ["time", "vref", "idd", "fast"])
-    time, fast = data["time"], data["fast"]
-    check_order(time, f"{name} time", strict=False)
-
-    # the fast-mode window ends where fast falls, the normal-mode window ends the run
-    level = logic_level(fast)
-    high = np.nonzero(fast > level)[0]
-    last = high[-1]
-    if last == len(time) - 1:
-        raise MeasureError(f"{name}: fast never falls")
-    fall = crossing(time, fast, last + 1, level)
-    stop = fall - EDGE_GUARD
-    start = stop - SETTLED_TAIL
-    if start < time[0] or np.any(fast[(time >= start) & (time < fall)] <= level):
-        raise MeasureError(f"{name}: fast is not high over the {SETTLED_TAIL * 1e3:g} ms before its fall")
-    if time[-1] - SETTLED_TAIL < fall:
-        raise MeasureError(f"{name}: the run ends less than {SETTLED_TAIL * 1e3:g} ms after fast falls")
-
-    problems = []
-    windows = {"fast": (start, stop), "normal": (time[-1] - SETTLED_TAIL, time[-1])}
-    means = {}
-    for mode, (begin, end) in windows.items():
-        means[mode] = (
-            held_mean(time, data["vref"], begin, end, VREF_MIN, VREF_MAX, "V", f"{name} {mode} vref", problems),
-            held_mean(time, data["idd"], begin, end, IDD_MIN, IDD_MAX, "nA", f"{name} {mode} idd", problems))
-    if problems:
-        return [], problems
-    (vref_fast, idd_fast), (vref, idd) = means["fast"], means["normal"]
-    step = 100 * (vref_fast - vref) / vref
-    return [("vref_fast_v", vref_fast), ("vref_v", vref), ("step_pct", step), ("step_abs_pct", abs(step)),
-            ("idd_fast_na", idd_fast * 1e9), ("idd_na", idd * 1e9)], []
-
-
-def normal_mode_added(directory):
-    name = "normal_mode_added.dat"
-    data = read_table(directory, name, ["time", "vref", "idd", "idd_added", "vref_base", "idd_base"])
-    devices = read_table(directory, "normal_mode_added_devices.dat", ["devices"], rows=1)["devices"][0]
-    time = data["time"]
-    check_order(time, f"{name} time", strict=False)
-    if devices < 1 or devices != round(devices):
-        raise MeasureError(f"normal_mode_added_devices.dat: {devices:g} devices of the mode circuitry")
-
-    # the reference and its copy without the mode circuitry, each over the last 1 ms
-    start, stop = time[-1] - SETTLED_TAIL, time[-1]
-    problems = []
-    vref = held_mean(time, data["vref"], start, stop, VREF_MIN, VREF_MAX, "V", f"{name} vref", problems)
-    core = held_mean(time, data["idd"], start, stop, IDD_MIN, IDD_MAX, "nA", f"{name} idd", problems)
-    base = held_mean(time, data["idd_base"], start, stop, IDD_MIN, IDD_MAX, "nA", f"{name} idd_base", problems)
-    held_mean(time, data["vref_base"], start, stop, VREF_MIN, VREF_MAX, "V", f"{name} vref_base", problems)
-    if problems:
-        return [], problems
-    own = interval_mean(time, data["idd_added"], start, stop)
-    if own < 0:
-        raise MeasureError(f"{name}: the mode circuitry returns {-own * 1e9:.3g} nA to the supply")
-
-    # a drop of the rest of the reference is not credited against what the circuitry draws
-    change = core - base
-    return [("added_na", (own + max(change, 0.0)) * 1e9), ("own_na", own * 1e9),
-            ("core_change_na", change * 1e9), ("idd_na", (core + own) * 1e9), ("idd_base_na", base * 1e9),
-            ("vref_v", vref), ("devices", devices)], []
 
 
 GATE_LINES = ["ng", "pg", "pc", "vr"]
@@ -917,11 +743,6 @@ BENCHES = {
     "bias_start": bias_start,
     "restart": restart,
     "trim": trim,
-    "bias_start_fast": bias_start_fast,
-    "fast_start": fast_start,
-    "fast_restart": fast_restart,
-    "mode_step": mode_step,
-    "normal_mode_added": normal_mode_added,
 }
 
 

@@ -22,19 +22,6 @@ UNSEEDED = {
                      "sign"},
 }
 
-# the same holds for the fast-mode copies and switch stacks of the bias and for the inner
-# nodes of the off stacks of the inverters, which stopped tempco at tt on the extracted
-# netlist once both banks and the copies were drawn
-UNSEEDED_PREFIXES = {
-    "ennor_bias": ("fast_",),
-    "ennor_input": ("n",),
-    "ennor_start": ("alive_",),
-}
-
-
-def unseeded(cell, net):
-    return net in UNSEEDED.get(cell, ()) or net.startswith(UNSEEDED_PREFIXES.get(cell, ()))
-
 
 def joined_lines(path):
     lines = []
@@ -86,7 +73,7 @@ def walk(cells, cell, path, outside, nets, gates):
     for words in cells[cell]["devices"]:
         local, child = device_nets(words)
         for net in local:
-            if unseeded(cell, net):
+            if net in UNSEEDED.get(cell, ()):
                 continue
             if full(net) != "0" and net not in ports and full(net) not in nets:
                 nets.append(full(net))

@@ -56,18 +56,11 @@ xpv pv VR VSS VSS sg13_lv_nmos w=0.15u l=10u
 
 * alive
 * sb sits high in normal operation, so the first nmos is minimal against gate tunnelling,
-* and the long first pmos keeps the draw in nanoamps while sb crosses mid-rail. the second
-* nmos is eight minimum devices in series, which leak 20 pA at ff and 70 C with ALIVE high
+* and the long first pmos keeps the draw in nanoamps while sb crosses mid-rail
 xan1 alive_n sb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xap1 alive_n sb VDD VDD sg13_lv_pmos w=0.15u l=20u
-xan2a ALIVE alive_n alive_1 VSS sg13_lv_nmos w=0.15u l=0.13u
-xan2b alive_1 alive_n alive_2 VSS sg13_lv_nmos w=0.15u l=0.13u
-xan2c alive_2 alive_n alive_3 VSS sg13_lv_nmos w=0.15u l=0.13u
-xan2d alive_3 alive_n alive_4 VSS sg13_lv_nmos w=0.15u l=0.13u
-xan2e alive_4 alive_n alive_5 VSS sg13_lv_nmos w=0.15u l=0.13u
-xan2f alive_5 alive_n alive_6 VSS sg13_lv_nmos w=0.15u l=0.13u
-xan2g alive_6 alive_n alive_7 VSS sg13_lv_nmos w=0.15u l=0.13u
-xan2h alive_7 alive_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xap2 ALIVE alive_n VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xan2a ALIVE alive_n alive_1 VSS sg13_lv_nmos w=0.15u l=1u
+xan2b alive_1 alive_n VSS VSS sg13_lv_nmos w=0.15u l=1u
+xap2 ALIVE alive_n VDD VDD sg13_lv_pmos w=0.15u l=1u
 
 .ends ennor_start

@@ -498,7 +498,7 @@ The Modes section of the plan was reviewed by one reviewer, who read the specifi
      - Typical, one mismatch sample, a fast mode built from copies sized by W/L alone. The copies set the PG-to-NG ratio together with the originals, and a ratio error enters VREF about eight times (about 0.27 V per unit). The copies' 4 to 6% current sigma gives a step of about 16 mV (2.9%) between the modes, and even perfect copies leave the originals' own 1.3% ratio error, a 0.5% sigma. A 0.2% budget on the step cannot hold while ready stays high through it.
      - high
      - VREF is not held valid in the fast mode. ready falls while fast is 1 and rises SETTLE_CYCLES after fast falls. The step is budgeted at 1%, with its sigma printed from a mismatch run, and the start-up row counts to within 1% of the normal-mode value after FAST falls. The wake input is dropped.
-     - ctrl_bench (ctrl_bench_failures, ctrl_bench_checks); mode_step at tt, slow and fast, 0.06, 0.89 and 2.51%, missed at fast and pending; mode_step_sigma over 50 mismatch samples at tt, 0.60%; fast_startup, 0.16 ms at tt, 0.42 and 0.31 ms at slow and fast, missed there and pending
+     - ctrl_bench (ctrl_bench_failures, ctrl_bench_checks), which holds ready low while fast is 1. The fast mode is not yet built, so the mode step and its sigma have no run; they stand in the pending list
    * - 75
      - Typical, 1.2 V, 25 C, from the typical standard-cell Liberty. Twenty reset flops leak about 9.5 nA and 40 gates with a clock gate 3 to 5 nA more. The stock flow fills with decap cells, whose gates leak about 50 pA/um2, so 6000 um2 of fill at 20% utilisation draws up to 300 nA on the reference's VDD, and no ngspice run sees it, because the controller runs as RTL.
      - high
@@ -518,4 +518,4 @@ The Modes section of the plan was reviewed by one reviewer, who read the specifi
      - A bias that collapses with VDD present (the restart case, or a dip that the chip's power-on reset does not see). rst_n stays high, so ready stays 1 and fast 0 while VREF is invalid for up to 2 ms, and the restart runs in the slow mode.
      - medium
      - ennor gains ALIVE from a detector of the loop's current, through an inverter pair. The controller synchronises it and treats its fall as a reset of the sequence, so the restart runs in the fast mode with ready low.
-     - Not yet covered. fast_restart with the controller in the run shows that ALIVE does not fall for the two clock cycles that the synchroniser needs while NG is clamped, so ready stays high and the restart runs in the normal mode, 0.50 ms at tt and 0.57 ms at fast. The row stands in the pending list. The controller's side is covered by ctrl_bench and the planted fault ctrl_alive_keeps_ready
+     - ALIVE is built and read by the controller, whose side ctrl_bench and the planted fault ctrl_alive_keeps_ready cover. The restart with the controller in the run is not yet covered, because the fast mode is not built. A first build of it showed that ALIVE does not fall for the two clock cycles that the synchroniser needs while NG is clamped for 100 us, so ready stayed high. It stands in the pending list

@@ -133,24 +133,6 @@ Each failure met while the first cut was designed, with its cause and the fix th
    * - At ff the best pair of the trim search is at the end of the slope code, slope -8 with curvature 7.
      - The off-state leakage of the curvature units grows about 1.5 times every 10 C at ff, not twice as the plan assumed, so every curvature code also adds about 20 ppm/C of slope, which the slope code has to take back.
      - None, because trimmed_tc holds at fast. The trim search figures are in the README.
-   * - With the copy gates of the fast mode held on NG, the normal-mode VREF rose from 0.557 V to 0.566 V at tt.
-     - The copy of m1 tunnelled 129 pA from NG with its drain and source at VSS, and the copy gates added about 700 um2 to NG.
-     - The copy gates sit on lines of their own, held at VDD and VSS in the normal mode and joined to PG and NG in the fast mode.
-   * - Copies of m1 no larger than m1 missed its current density by 6 to 19%, differently at each corner.
-     - NMOS current density in this kit depends on the segment length between 43.75 um and 131.25 um.
-     - The m1 and m2 copies are built from m1's own 0.35 um by 131.25 um segments, nine for 6 I_U.
-   * - The nine mode inputs drew 14.2 nA at ff and 70 C in the normal mode.
-     - Each first inverter held two 0.15 um by 1 um NMOS off at full supply, which leak 1.6 nA there.
-     - Eight minimum NMOS in series and minimum on-state devices, 38 pA for each input. The mode circuitry adds 0.53 nA at fast (normal_mode_added, extracted).
-   * - On the extracted netlist VREF jumped by 2.4% when FAST fell, and the fast start took 0.51 ms at tt.
-     - The bus line of fast_off ran beside VR for the width of the tier (69 fF), and fast_on beside the VR generator's node b (28 fF).
-     - Mode nets are wired after MID's guards, beyond a VSS trunk. The fast start takes 0.074 ms at tt.
-   * - The mode step is -2.35% at fast against +0.09% at tt and +0.90% at slow (mode_step, extracted), over the 1% of the row at fast.
-     - The gate current on NG, 8.7% of I_U at ff and 70 C, loads one m1 unit in the normal mode and seven in the fast mode, so the NG sink ratio rises by about 6/7 of the gate share in the fast mode.
-     - Attempt 1: single pull-downs on the copy lines, -2.50% at fast. Attempt 2: three-device pull-downs, -2.36%. Attempt 3: the length of the p4 copy set at tt (4.8, 4.9 and 5.0 um gave -1.13, -0.61 and +0.09% at tt). The spread of 3.3% over the corners cannot be centred inside 1%, so the row stays missed at fast. Copying the line's gate load onto the copies would need about six times the 850 um2 on NG.
-   * - The bias starts in 0.21 to 0.38 ms in the fast mode (bias_start_fast, schematic), against 0.1 ms.
-     - After the start-up's overshoot the loop relaxes with the VR generator, whose node b carries 540 um2 of gate fed by I_U/2, a time constant near 50 us at tt.
-     - Attempt 1: copies of one I_U on the PG side with switched gates, 0.313 ms at tt and 0.312 ms at fast. Attempt 2: PG-side copies of 7 I_U from short segments, 0.243 ms at tt and 0.174 ms at fast, but a mode step of -3.8% at tt. Attempt 3, taken: 0.323, 0.214 and 0.380 ms. With VR forced to its final value by an ideal source the fast bias start is 0.12 to 0.13 ms at tt, so the VR generator must be widened in the fast mode too. The row stays missed.
-   * - With NG held at VSS for 100 us and the controller in the run, ready stays high and FAST low (fast_restart), and the restart is the normal one.
-     - ALIVE does not fall for the two clock cycles that the controller's synchroniser needs. With the earlier detector the detector output stayed above 0.69 V through the clamp, because PG had not yet risen. With the present one the detector output was not traced. The injector pulls PG towards the clamped NG, which turns the PMOS copy of the detector on.
-     - None yet. The row stays missed at every corner.
+   * - The nine inverter pairs of the mode inputs and ALIVE draw about 14 nA at ff and 70 C in the normal mode, against the plan's 1 nA for the mode circuitry.
+     - Each first inverter holds two 0.15 um by 1 um NMOS off at full supply, which leak 1.6 nA there.
+     - None in this reference. Eight minimum NMOS in series with minimum on-state devices drew 38 pA for each input in a first build of the fast mode, which is not taken. The budget stands in the pending list.

@@ -35,10 +35,10 @@ STACKS = {
     ],
     'ennor_start': [
         'xdb xcp xdd xpu xap1 xap2 | xda1 xda2 xdc xpd xpv xipg xipc xinj | xkick~ xgh',
-        'xcn xcs | xan1 xan2a xan2b xan2c xan2d xan2e xan2f xan2g xan2h',
+        'xcn xcs | xan1 xan2a xan2b',
     ],
     'ennor_input': [
-        'xp1 xp2 | xn1a xn1b xn1c xn1d xn1e xn1f xn1g xn1h xn2',
+        'xp1 xp2 | xn1a xn1b xn2',
     ],
     'ennor_ctat': [
         'xpq xpqc | xq1+xq2+xq3+xq4',
@@ -78,29 +78,6 @@ TRIM_STACKS = {
 STACKS['ennor_ptat_n'][0] += ' | xsign'
 for cell, stacks in TRIM_STACKS.items():
     STACKS[cell] = STACKS[cell] + stacks
-
-# fast mode
-# the copies and switches of the bias sit in stacks of their own beside the core: the
-# pmos copies and switches in one n-well, the long copies of m1, m2 and the triode in
-# one column, and the minimum switch stacks in another
-FAST_STACKS = [
-    'xp4f xp4fc xp3f xp3fc xfpa xfpb xfpd xfpu xsp',
-    'xm1f xm2f xmrf',
-    'xm2fc xsna xsnb xsnc xsnd xsda xsdb xsdc xsdd xsde xsdf xsdg xsdh '
-    'xsga xsgb xsgc xsgd xsge xsgf xsgg xsgh xsgoa xsgob xsgoc '
-    'xsva xsvb xsvc xsvd xsvk xswa xswb xswc xswd xswe xswf xswg xswh xsvoa xsvob xsvoc',
-]
-STACKS['ennor_bias'] = STACKS['ennor_bias'] + FAST_STACKS
-
-# the mode controls and the copy lines swing by up to VDD at a change of mode, so their trunks
-# and bus lines go last, beyond VSS. beside VR, the bus of fast_off coupled 69 fF into it and
-# kicked VREF by 2% at the fall of FAST
-MODE_NET = re.compile(r'(^|[._])x?(fast|slope\d|curv\d|alive)(_|$)', re.IGNORECASE)
-
-
-def guards(nets):
-    """The guard of each net, with VSS between the mode nets and the rest."""
-    return {**GUARDS, **{net: 'VSS' for net in nets if MODE_NET.search(net)}}
 
 TIERS = [
     ['xbias', 'xstart'],
@@ -418,7 +395,7 @@ def choose_sides(groups):
             for side, net, *_ in unit.terminals:
                 sides[side].add(net)
     for nets in sides.values():
-        nets.update(guard for net, guard in guards(nets).items() if net in nets)
+        nets.update(GUARDS[net] for net in list(nets) if net in GUARDS)
     return {side: order(nets) for side, nets in sides.items()}
 
 
@@ -426,8 +403,6 @@ def order(nets):
     def rank(net):
         if net in FIRST_NETS:
             return (-2, FIRST_NETS.index(net), net)
-        if MODE_NET.search(net):
-            return (len(LAST_NETS), 0, net)
         return (LAST_NETS.index(net) if net in LAST_NETS else -1, 0, net)
     ordered = sorted(nets, key=rank)
     for net in FIRST_NETS:
@@ -497,7 +472,7 @@ def main():
                 if any(unit.kind == 'pmos' for unit in group):
                     layout.box(NWELL, x0 - 0.4, start - 0.1, x0 + width + 0.4, cursor - UNIT_GAP + 0.1)
             for side, nets in sides.items():
-                for net, guard in guards(nets).items():
+                for net, guard in GUARDS.items():
                     if net in nets and (trunks[side][guard], guard) not in ends:
                         ends[trunks[side][guard], guard] = ends[trunks[side][net], net]
             top = max(top, cursor)

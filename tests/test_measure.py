@@ -296,89 +296,6 @@ def trim_figures():
     for pair in pairs:
         names += [f"slope_{measure.trim_label(*pair)}_ppm", f"bow_{measure.trim_label(*pair)}_mv"]
     return names
-def bias_start_fast_files(directory, ibias=None, iinj=None, time=None):
-    time = uneven_time(2e-3, 4000) if time is None else time
-    ibias = 30e-9 * (1 - np.exp(-time / 20e-6)) if ibias is None else ibias
-    iinj = 50e-12 if iinj is None else iinj
-    write(directory / "bias_start_fast.dat", ("time", time), ("ibias", ibias), ("iinj", iinj), ("idd", 30e-9))
-
-
-# fast_start: the controller holds fast until 0.2 ms and raises ready at 0.32 ms
-FAST_FALL = 0.2e-3
-READY_RISE = 0.32e-3
-START_TAU = 30e-6
-HOLD_TAU = 40e-6
-
-
-EDGE = 100e-9
-
-
-def logic(time, edges, start):
-    """A control swinging 0 to 1.2 V, starting at start and toggling at each edge, which takes 100 ns."""
-    points, levels = [0.0], [start]
-    for number, edge in enumerate(edges):
-        points += [edge, edge + EDGE]
-        levels += [levels[-1], 1 - levels[-1]]
-    return 1.2 * np.interp(time, points + [1.0], levels + levels[-1:])
-
-
-def with_edges(time, *edges):
-    return np.unique(np.concatenate((time, edges, np.add(edges, EDGE))))
-
-
-def fast_start_files(directory, time=None, vref=None, fast=None, ready=None, vref_hold=None, idd_hold=None,
-                     idd=55e-9):
-    time = with_edges(uneven_time(6e-3, 6000), FAST_FALL, READY_RISE) if time is None else time
-    vref = 0.55 * (1 - np.exp(-time / START_TAU)) if vref is None else vref
-    vref_hold = 0.552 * (1 - np.exp(-time / START_TAU)) if vref_hold is None else vref_hold
-    idd_hold = 85e-9 * (1 + 4 * np.exp(-time / HOLD_TAU)) if idd_hold is None else idd_hold
-    fast = logic(time, [FAST_FALL], 1) if fast is None else fast
-    ready = logic(time, [READY_RISE], 0) if ready is None else ready
-    write(directory / "fast_start.dat", ("time", time), ("vref", vref), ("idd", idd), ("fast", fast),
-          ("ready", ready), ("vref_hold", vref_hold), ("idd_hold", idd_hold))
-
-
-# fast_restart: ready falls 60 us after the clamp closes and returns 250 us after its release
-READY_FALL_DELAY = 60e-6
-READY_RETURN_DELAY = 250e-6
-
-
-def fast_restart_files(directory, ready=None, **change):
-    restart_files(directory, **change)
-    path = directory / "restart.dat"
-    table = measure.read_table(directory, "restart.dat", ["time", "vref", "idd", "clamp"])
-    path.unlink()
-    close, release = 2e-3 + 0.5e-6, 2.1e-3 + 0.5e-6
-    fall, rise = close + READY_FALL_DELAY, release + READY_RETURN_DELAY
-    time = with_edges(table["time"], fall, rise)
-    table = {name: np.interp(time, table["time"], values) for name, values in table.items()}
-    ready = logic(time, [0.3e-3, fall, rise], 0) if ready is None else ready
-    fast = logic(time, [0.2e-3, fall, release + 0.1e-3], 1)
-    write(directory / "fast_restart.dat", ("time", time), ("vref", table["vref"]), ("idd", table["idd"]),
-          ("clamp", table["clamp"]), ("fast", fast), ("ready", ready))
-
-
-# mode_step: fast from the ramp to 3 ms, then normal to 7 ms
-MODE_FALL = 3e-3
-
-
-def mode_step_files(directory, fast_level=0.555, normal_level=0.55, time=None, vref=None, idd=None, fast=None):
-    time = np.unique(np.concatenate((uneven_time(7e-3, 5000), [MODE_FALL, MODE_FALL + 0.1e-6]))) if time is None else time
-    if vref is None:
-        settle = 1 - 0.9 * np.exp(-time / 50e-6)
-        vref = np.where(time <= MODE_FALL, fast_level * settle,
-                        normal_level + (fast_level - normal_level) * np.exp(-(time - MODE_FALL) / 0.2e-3))
-    idd = np.where(time <= MODE_FALL, 85e-9, 55e-9) if idd is None else idd
-    fast = np.interp(time, [0, 10e-6, MODE_FALL, MODE_FALL + 0.1e-6, 1], [0, 1.2, 1.2, 0, 0]) if fast is None else fast
-    write(directory / "mode_step.dat", ("time", time), ("vref", vref), ("idd", idd), ("fast", fast))
-
-
-def normal_mode_added_files(directory, own=0.5e-9, core=57e-9, base=56.8e-9, vref=0.546, time=None, devices=151):
-    time = uneven_time(6e-3, 3000) if time is None else time
-    settle = 1 - np.exp(-time / 0.1e-3)
-    write(directory / "normal_mode_added.dat", ("time", time), ("vref", vref * settle), ("idd", core), ("idd_added", own),
-          ("vref_base", vref * settle), ("idd_base", base))
-    (directory / "normal_mode_added_devices.dat").write_text(f"devices\n{devices}\n")
 
 
 BUILDERS = {
@@ -397,11 +314,6 @@ BUILDERS = {
     "bias_start": bias_start_files,
     "restart": restart_files,
     "trim": trim_files,
-    "bias_start_fast": bias_start_fast_files,
-    "fast_start": fast_start_files,
-    "fast_restart": fast_restart_files,
-    "mode_step": mode_step_files,
-    "normal_mode_added": normal_mode_added_files,
 }
 
 FILES = {
@@ -427,12 +339,6 @@ FILES = {
     "restart": {"restart.dat": ["time", "vref", "idd", "clamp"]},
     "trim": {"trim_s0_c0.dat": ["temp", "vref", "idd"], "trim_seed.dat": ["vref", "idd"],
              "trim_sm3_c5.dat": ["temp", "vref", "idd"]},
-    "bias_start_fast": {"bias_start_fast.dat": ["time", "ibias", "iinj", "idd"]},
-    "fast_start": {"fast_start.dat": ["time", "vref", "idd", "fast", "ready", "vref_hold", "idd_hold"]},
-    "fast_restart": {"fast_restart.dat": ["time", "vref", "idd", "clamp", "fast", "ready"]},
-    "mode_step": {"mode_step.dat": ["time", "vref", "idd", "fast"]},
-    "normal_mode_added": {"normal_mode_added.dat": ["time", "vref", "idd", "idd_added", "vref_base", "idd_base"],
-                          "normal_mode_added_devices.dat": ["devices"]},
 }
 
 FIGURES = {
@@ -451,12 +357,6 @@ FIGURES = {
     "bias_start": ["t_settle_ms", "inj_pa", "inj_pct", "idd_na", "restart_na"],
     "restart": ["t_restart_ms"],
     "trim": trim_figures(),
-    "bias_start_fast": ["t_settle_ms", "inj_pa", "inj_pct", "idd_na"],
-    "fast_start": ["vref_v", "idd_na", "vref_fast_v", "idd_fast_na", "t_fast_ms", "t_ready_ms", "step_pct",
-                   "t_bias_ms", "t_settle_ms"],
-    "fast_restart": ["t_restart_ms", "t_ready_low_ms"],
-    "mode_step": ["vref_fast_v", "vref_v", "step_pct", "step_abs_pct", "idd_fast_na", "idd_na"],
-    "normal_mode_added": ["added_na", "own_na", "core_change_na", "idd_na", "idd_base_na", "vref_v", "devices"],
 }
 
 EVERY_FILE = [(bench, name) for bench in FILES for name in FILES[bench]]
@@ -1483,189 +1383,3 @@ POINT_FILES = {"gate_share": gate_share_files, "psrr": psrr_files, "noise": nois
 def test_point_window(bench, values, where, tmp_path):
     POINT_FILES[bench](tmp_path, **{where: values})
     assert_gated(bench, tmp_path)
-
-
-# bias_start_fast
-
-@pytest.mark.parametrize("step", [0.5, -0.5])
-def test_bias_start_fast_settling_from_either_side(step, tmp_path):
-    time = uneven_time(2e-3, 4000)
-    bias_start_fast_files(tmp_path, time=time, ibias=30e-9 * (1 - step * np.exp(-time / 20e-6)))
-    code, figures, output = run("bias_start_fast", tmp_path)
-    assert code == 0, output
-    assert figures["t_settle_ms"] == pytest.approx(20e-3 * math.log(50), rel=2e-3)
-    assert figures["inj_pct"] == pytest.approx(100 * 50e-12 / 30e-9, rel=1e-4)
-
-
-def test_bias_start_fast_not_settled(tmp_path):
-    time = uneven_time(2e-3, 1000)
-    bias_start_fast_files(tmp_path, time=time, ibias=20e-9 + 5e-6 * time)
-    assert "band" in assert_gated("bias_start_fast", tmp_path)
-
-
-# fast_start
-
-def test_fast_start_figures(tmp_path):
-    fast_start_files(tmp_path)
-    code, figures, output = run("fast_start", tmp_path)
-    assert code == 0, output
-    assert figures["t_settle_ms"] == pytest.approx(START_TAU * math.log(100) * 1e3, rel=2e-3)
-    assert figures["t_bias_ms"] == pytest.approx(HOLD_TAU * math.log(400) * 1e3, rel=2e-3)
-    assert figures["t_fast_ms"] == pytest.approx((FAST_FALL + EDGE / 2) * 1e3, abs=1e-8)
-    assert figures["t_ready_ms"] == pytest.approx((READY_RISE + EDGE / 2) * 1e3, abs=1e-8)
-    assert figures["vref_v"] == pytest.approx(0.55, rel=1e-6)
-    assert figures["vref_fast_v"] == pytest.approx(0.552, rel=1e-6)
-    assert figures["idd_fast_na"] == pytest.approx(85, rel=1e-6)
-    assert figures["step_pct"] == pytest.approx(100 * 0.002 / 0.55, rel=1e-5)
-
-
-def test_fast_start_step_takes_its_sign(tmp_path):
-    time = with_edges(uneven_time(6e-3, 6000), FAST_FALL, READY_RISE)
-    fast_start_files(tmp_path, time=time, vref_hold=0.548 * (1 - np.exp(-time / START_TAU)))
-    assert run("fast_start", tmp_path)[1]["step_pct"] == pytest.approx(-100 * 0.002 / 0.55, rel=1e-5)
-
-
-def test_fast_start_counts_to_the_normal_value(tmp_path):
-    # a fast-mode level 2% high, left at the fall of fast, is outside the band until it decays
-    time = with_edges(uneven_time(6e-3, 6000), FAST_FALL, READY_RISE)
-    vref = np.where(time < FAST_FALL, 0.561 * (1 - np.exp(-time / START_TAU)),
-                    0.55 + 0.011 * np.exp(-(time - FAST_FALL) / 0.1e-3))
-    fast_start_files(tmp_path, time=time, vref=vref)
-    expected = FAST_FALL + 0.1e-3 * math.log(2)
-    assert run("fast_start", tmp_path)[1]["t_settle_ms"] == pytest.approx(expected * 1e3, rel=2e-3)
-
-
-@pytest.mark.parametrize("edges, start, signal, message", [
-    ([], 1, "fast", "never falls"),
-    ([0.2e-3, 0.5e-3], 1, "fast", "rises again"),
-    ([FAST_FALL], 0, "fast", "not high at the start"),
-    ([], 0, "ready", "never rises"),
-    ([0.1e-3], 0, "ready", "before fast falls"),
-    ([READY_RISE, 1e-3], 0, "ready", "falls again"),
-])
-def test_fast_start_sequence_gates(edges, start, signal, message, tmp_path):
-    time = with_edges(uneven_time(6e-3, 6000), FAST_FALL, READY_RISE)
-    fast_start_files(tmp_path, time=time, **{signal: logic(time, edges, start)})
-    assert message in assert_gated("fast_start", tmp_path, ["vref_v", "idd_na", "vref_fast_v", "idd_fast_na"])
-
-
-@pytest.mark.parametrize("held", ["vref_hold", "idd_hold"])
-def test_fast_start_held_window(held, tmp_path):
-    time = with_edges(uneven_time(6e-3, 6000), FAST_FALL, READY_RISE)
-    fast_start_files(tmp_path, time=time, **{held: np.full_like(time, 0.39 if held == "vref_hold" else 410e-9)})
-    assert_gated("fast_start", tmp_path, ["vref_v", "idd_na", "vref_fast_v", "idd_fast_na"])
-
-
-def test_fast_start_controls_never_high_fails(tmp_path):
-    time = with_edges(uneven_time(6e-3, 6000), FAST_FALL, READY_RISE)
-    fast_start_files(tmp_path, time=time, fast=np.zeros_like(time), ready=np.zeros_like(time))
-    assert_error("fast_start", tmp_path, "never rise")
-
-
-# fast_restart
-
-def test_fast_restart_figures(tmp_path):
-    fast_restart_files(tmp_path)
-    code, figures, output = run("fast_restart", tmp_path)
-    assert code == 0, output
-    assert figures["t_restart_ms"] == pytest.approx(RESTART_TAU * math.log(90) * 1e3, rel=2e-3)
-    assert figures["t_ready_low_ms"] == pytest.approx((0.1e-3 + READY_RETURN_DELAY - READY_FALL_DELAY) * 1e3,
-                                                      abs=1e-8)
-
-
-@pytest.mark.parametrize("edges, message", [
-    ([0.3e-3], "stays high through the collapse"),
-    ([0.3e-3, 2.06e-3], "never returns"),
-    ([0.3e-3, 2.06e-3, 2.35e-3, 3e-3], "falls again"),
-    ([], "not high before the collapse"),
-])
-def test_fast_restart_ready_gates(edges, message, tmp_path):
-    fast_restart_files(tmp_path)
-    time = measure.read_table(tmp_path, "fast_restart.dat", ["time"])["time"]
-    fast_restart_files(tmp_path, ready=logic(time, edges, 0))
-    assert message in assert_gated("fast_restart", tmp_path, ["t_restart_ms"])
-
-
-def test_fast_restart_not_restarted(tmp_path):
-    fast_restart_files(tmp_path, step=0.05, tau=20e-3)
-    assert "band" in assert_gated("fast_restart", tmp_path)
-
-
-# mode_step
-
-@pytest.mark.parametrize("fast_level, step", [(0.555, 100 * 0.005 / 0.55), (0.545, -100 * 0.005 / 0.55)])
-def test_mode_step_figures(fast_level, step, tmp_path):
-    mode_step_files(tmp_path, fast_level=fast_level)
-    code, figures, output = run("mode_step", tmp_path)
-    assert code == 0, output
-    assert figures["vref_fast_v"] == pytest.approx(fast_level, rel=1e-6)
-    assert figures["vref_v"] == pytest.approx(0.55, rel=1e-6)
-    assert figures["step_pct"] == pytest.approx(step, rel=1e-4)
-    assert figures["step_abs_pct"] == pytest.approx(abs(step), rel=1e-4)
-    assert figures["idd_fast_na"] == pytest.approx(85, rel=1e-6)
-    assert figures["idd_na"] == pytest.approx(55, rel=1e-6)
-
-
-def test_mode_step_ignores_the_edge_of_fast(tmp_path):
-    time = np.unique(np.concatenate((uneven_time(7e-3, 5000), np.linspace(MODE_FALL - 2e-6, MODE_FALL + 2e-6, 9))))
-    idd = np.where(np.abs(time - MODE_FALL) < 1e-6, 2e-6, np.where(time <= MODE_FALL, 85e-9, 55e-9))
-    mode_step_files(tmp_path, time=time, idd=idd)
-    assert run("mode_step", tmp_path)[1]["idd_fast_na"] == pytest.approx(85, rel=1e-6)
-
-
-@pytest.mark.parametrize("mode", ["fast", "normal"])
-def test_mode_step_unsettled_window(mode, tmp_path):
-    time = np.unique(np.concatenate((uneven_time(7e-3, 5000), [MODE_FALL, MODE_FALL + 0.1e-6])))
-    window = (time > 2e-3) & (time < MODE_FALL) if mode == "fast" else time > 6e-3
-    vref = np.where(time <= MODE_FALL, 0.555, 0.55) + np.where(window, 1e-3 * (time - 6e-3 if mode == "normal" else time - 2e-3) / 1e-3, 0)
-    mode_step_files(tmp_path, time=time, vref=vref)
-    assert "moves" in assert_gated("mode_step", tmp_path)
-
-
-@pytest.mark.parametrize("fast", [
-    lambda time: np.full_like(time, 1.2),
-    lambda time: np.interp(time, [0, 10e-6, 0.5e-3, 0.5001e-3, 1], [0, 1.2, 1.2, 0, 0]),
-    lambda time: np.interp(time, [0, 10e-6, 6.5e-3, 6.5001e-3, 1], [0, 1.2, 1.2, 0, 0]),
-    lambda time: np.zeros_like(time),
-])
-def test_mode_step_unusable_fast_fails(fast, tmp_path):
-    time = uneven_time(7e-3, 5000)
-    mode_step_files(tmp_path, time=time, vref=np.full_like(time, 0.55), fast=fast(time))
-    assert_error("mode_step", tmp_path)
-
-
-def test_mode_step_window(tmp_path):
-    mode_step_files(tmp_path, fast_level=0.71)
-    assert_gated("mode_step", tmp_path)
-
-
-# normal_mode_added
-
-@pytest.mark.parametrize("base, added, change", [(56.8e-9, 0.7, 0.2), (57.2e-9, 0.5, -0.2)])
-def test_normal_mode_added_credits_no_drop(base, added, change, tmp_path):
-    normal_mode_added_files(tmp_path, base=base)
-    code, figures, output = run("normal_mode_added", tmp_path)
-    assert code == 0, output
-    assert figures["added_na"] == pytest.approx(added, rel=1e-6)
-    assert figures["core_change_na"] == pytest.approx(change, rel=1e-6)
-    assert figures["own_na"] == pytest.approx(0.5, rel=1e-6)
-    assert figures["idd_na"] == pytest.approx(57.5, rel=1e-6)
-    assert figures["devices"] == 151
-
-
-@pytest.mark.parametrize("change", [{"own": -0.1e-9}, {"devices": 0}, {"devices": 1.5}])
-def test_normal_mode_added_unusable_fails(change, tmp_path):
-    normal_mode_added_files(tmp_path, **change)
-    assert_error("normal_mode_added", tmp_path)
-
-
-@pytest.mark.parametrize("change", [{"core": 410e-9}, {"base": 19e-9}, {"vref": 0.39}])
-def test_normal_mode_added_window(change, tmp_path):
-    normal_mode_added_files(tmp_path, **change)
-    assert_gated("normal_mode_added", tmp_path)
-
-
-def test_normal_mode_added_unsettled(tmp_path):
-    time = uneven_time(6e-3, 3000)
-    normal_mode_added_files(tmp_path, time=time, core=57e-9 + 1e-9 * np.maximum(time - 5e-3, 0) / 1e-3)
-    assert "moves" in assert_gated("normal_mode_added", tmp_path)

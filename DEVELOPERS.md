@@ -44,11 +44,6 @@ A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it fro
 | bias_start | current reference and start-up alone, 15 ms transient | `t_settle_ms` of the unit current, injected current, restart probe current |
 | model | block runs and the whole reference over 0 to 70 C, a command bench described under Model | `vref_error_mv`, `tc_ppm`, `sigma_mv`, `vn_uvrms` and others |
 | trim | the whole reference over 0 to 70 C at about 25 pairs of trim codes, a command bench described under Trim search | `slope_code`, `curv_code`, `tc_ppm`, `lift_mv`, `level_shift_pct`, `wrong_steps`, and the slope and bow of every run |
-| bias_start_fast | as bias_start with FAST_ON at VDD and FAST_OFF at VSS and no restart probe, 5 ms transient | `t_settle_ms` of the unit current, injected current |
-| fast_start | power-up with `ennor_ctrl` in the run, beside a second reference whose FAST is held high, 6 ms transient | `t_settle_ms` to the normal-mode final value, `t_fast_ms`, `t_ready_ms`; of the held reference `vref_fast_v`, `idd_fast_na` and `t_bias_ms`; `step_pct` |
-| fast_restart | as restart, with `ennor_ctrl` in the run, 6 ms transient | `t_restart_ms`, `t_ready_low_ms` |
-| mode_step | one mismatch sample, FAST held from the ramp to 4 ms and low after it, 8 ms transient | `vref_fast_v`, `vref_v`, `step_pct` and its size `step_abs_pct`, `idd_fast_na`, `idd_na` |
-| normal_mode_added | a command bench, described below | `added_na`, `own_na`, `core_change_na` |
 
 dead_start holds the dead state itself: PG and PC at VDD, NG and the start-up node `xdut.xstart.su` at VSS, each through a conductance of 1 mS of its own, through the supply ramp and until 3 ms. The conductances fall to zero over 10 us with the supply steady, so the start-up sees no supply edge. An ideal switch is not used, because the npn13G2 with its self-heating node stopped the transient on a timestep error at the step, and `.ic` is not used, because a failed operating point drops it. The measurement takes the release where the hold falls through half its height and prints no figure unless VREF and NG are within 0.1 V of VSS there.
 
@@ -57,14 +52,6 @@ partial_start holds the same state with NG at `ng_level` (the row runs 0, 0.05, 
 The ramp of startup_slow_ramp ends where VDD first reaches 99.9% of its final value. When VREF has already entered its 1% band for good by then, `t_settle_ms` is 0, never negative.
 
 gate_share places the blocks of the top level itself, so that every device keeps its name whatever netlist the top level comes from. `benches/seeds.py` copies their placement from `cells/ennor.spice` into the deck's include. It sums the PSP operating-point gate current `ige` of every MOS device whose gate is on NG, PG, PC or the triode gate `xbias.vr`, and divides each sum by the drain current `ide` of the device that sets the line. The figures are magnitudes in percent, because every device reports its currents in its own sign. The setting devices are named at the head of the deck's control block (`feed_ng`, `feed_pg`, `feed_pc`, `feed_vr`) and must follow a rework of the bias.
-
-### Mode benches
-
-fast_start and fast_restart run `ennor_ctrl` through `benches/ctrl.inc`, with a 32.768 kHz clock of 100 ns edges through 1 kohm, `rst_n` released 50 us after the ramp, `load` and the codes low. The controls are read at half the highest level of `fast` and `ready`. fast_start prints no start-up time unless `fast` is high at the start and falls once, and `ready` rises once after it. Its second reference sets the fast-mode figures, and `t_bias_ms` is the time after which its supply current stays within 1% of its final value. fast_restart prints no `t_ready_low_ms` unless `ready` is high over the 0.5 ms before the collapse, falls after it and returns once.
-
-mode_step takes the fast-mode level over the 1 ms that ends 10 us before `fast` falls, since the edge itself draws microamps, and the normal-mode level over the last 1 ms. Both windows are held to the working windows at every sample and to a change of at most 0.05% of their level.
-
-normal_mode_added (`benches/added.py`) reads the top level from the netlist that signoff gives, extracted or schematic, and opens every instance that reaches the mode circuitry. A device belongs to the mode circuitry when one of its nets is named after a mode: `fast`, `slope0` to `slope3`, `curv0` to `curv2` or `alive`, as a whole name or a part of one between dots or underscores. Every net of the modes, the copy lines of the bias among them, must keep such a name. The bench writes two subcircuits, the top level with the VDD terminals of the mode circuitry on a port of their own, and a copy without the mode circuitry, runs both from the ramp for 6 ms with the mode inputs low through 10 kohm, and compares them over the last 1 ms. `own_na` is what the mode circuitry draws from VDD, `core_change_na` the change that it causes in the rest of the reference, and `added_na` their sum, where a drop of the rest is not counted, so the circuitry earns no credit for a shift of the bias. The copy's ALIVE pin is held by 1 Gohm, since it has lost its driver.
 
 ### Operating-point seeds
 
@@ -178,7 +165,6 @@ The blocks that need matching are arranged as follows.
 | `ennor_buffer` | the segments of the two inputs alternating, `xinp1 xinn1` up to `xinp8 xinn8`, a dummy at each end |
 | `ennor_divider` | common centroid, two upper segments, the four lower ones, then the other two upper ones, each group in its own n-well |
 | `ennor_ctat` | the four npn13G2 in one row |
-| `ennor_bias`, fast mode | the pmos copies and switches in one n-well, the long copies of m1, m2 and the triode in one column, the minimum switch stacks in another (`FAST_STACKS`) |
 
 `TRIM_STACKS` gives each trim bank stacks of its own beside its stage, the curvature bank of a PMOS stage in one and each slope bit of the output stage in one, with its copy and its 16 cascode fingers in one n-well. The sign finger is as long as the output stage's pair, so it joins the pair's stack.
 
@@ -193,7 +179,7 @@ The wiring is one scheme throughout:
 
 MID is a node of about 0.5 Gohm. Its trunks and bus line lie between one of TOP and one of VSS, and a TOP trunk runs beside it where no device needs TOP, so its wiring couples about equally to TOP and VSS and no supply net runs beside it. `signoff extract signoff/ennor_layout.toml ennor` gives the extracted netlist in a few seconds, and the capacitors on `mid` in `build/extracted/ennor.spice` show the balance.
 
-Trunks and bus lines follow the order of their net names, except that MID and its guards come last and the start-up node and the injector gate come first (`FIRST_NETS`), with the start-up node's VDD guard (`GUARDS`) between them. The nets of the modes, named as for the normal_mode_added bench, go after MID's guards, beyond a VSS trunk of their own, because they swing by up to VDD at a change of mode. Beside VR, the bus line of `fast_off` coupled 69 fF into it and lifted VREF by 2% at the fall of FAST on the extracted netlist. The detector output and the injector gate swing against the start-up node while the start-up fires. Beside it, the detector output more than doubled the restart time at slow on the extracted netlist, and the injector gate pulled it 0.1 V below VSS and held the dead-state start-up at slow past 2 ms.
+Trunks and bus lines follow the order of their net names, except that MID and its guards come last and the start-up node and the injector gate come first (`FIRST_NETS`), with the start-up node's VDD guard (`GUARDS`) between them. The detector output and the injector gate swing against the start-up node while the start-up fires. Beside it, the detector output more than doubled the restart time at slow on the extracted netlist, and the injector gate pulled it 0.1 V below VSS and held the dead-state start-up at slow past 2 ms.
 
 `make picture` renders the drawing into `doc/ennor_layout.png` with `layout/picture.py`.
 

@@ -1,6 +1,6 @@
 # ENNOR
 
-ENNOR is a resistorless sub-bandgap voltage reference for the always-on domain of a wearable sensor chip in IHP SG13G2. It delivers about 0.56 V from a 1.08 to 1.32 V supply over 0 to 70 C, into the 2 pF input of a wake-up comparator and a battery monitor, and draws about 58 nA at typical. A fast-settling bias mode for starts and restarts and a slope and curvature trim are set by a small SystemVerilog controller, ennor_ctrl, on the reference's own VDD. Every figure of the specification is taken in the normal mode with both trim codes at 0, so it is untrimmed.
+ENNOR is a resistorless sub-bandgap voltage reference for the always-on domain of a wearable sensor chip in IHP SG13G2. It delivers about 0.56 V from a 1.08 to 1.32 V supply over 0 to 70 C, into the 2 pF input of a wake-up comparator and a battery monitor, and draws about 58 nA at typical. A slope and curvature trim, and a fast-settling bias mode for starts and restarts whose switched copies are not yet built, are set by a small SystemVerilog controller, ennor_ctrl, on the reference's own VDD. Every figure of the specification is taken in the normal mode with both trim codes at 0, so it is untrimmed.
 
 The output is half the base-emitter voltage of four parallel npn13G2 devices plus four subthreshold source-coupled-pair steps:
 
@@ -14,7 +14,7 @@ A five-transistor OTA follower copies VBE to TOP, so that the divider current do
             +-------------+ PG PC NG VR +---------------------------------------+
  VDD ---+---| ennor_bias  |------------>| every PMOS source and NMOS sink below |
         |   +-------------+             +---------------------------------------+
-        |      ^ FAST (switched copies, N = 8)
+        |      ^ FAST (the switched copies are not yet built)
         |   +-------------+
         +---| ennor_start |--> ALIVE   tunnelling pull-up, MIM kick, loop-current
         |   +-------------+            detector, driver, injector into PG, PC and NG
@@ -39,7 +39,7 @@ Every input of ennor passes an inverter pair of sg13_lv devices (ennor_input) in
 
 | Cell | Function | Ports |
 |---|---|---|
-| ennor_bias | nanoamp current reference with a deep-triode NMOS, cascoded PMOS mirror and cascode bias, and the switched copies of the fast mode | VDD VSS PG PC NG VR FAST_ON FAST_OFF |
+| ennor_bias | nanoamp current reference with a deep-triode NMOS, cascoded PMOS mirror and cascode bias; FAST_ON and FAST_OFF are reserved for the switched copies of the fast mode | VDD VSS PG PC NG VR FAST_ON FAST_OFF |
 | ennor_start | start-up: gate-tunnelling pull-up with a MIM kick, a detector of the loop's current, a driver, an injector into PG, PC and NG, and the ALIVE output | VDD VSS PG PC NG VR ALIVE |
 | ennor_input | inverter pair of one mode input | VDD VSS IN ON OFF |
 | ennor_ctat | cascoded source of I_U into four npn13G2 | VDD VSS PG PC VBE |
@@ -57,7 +57,7 @@ Every input of ennor passes an inverter pair of sg13_lv devices (ennor_input) in
 | ennor | VDD, VSS | supply | 1.08 to 1.32 V |
 | ennor | VREF | out | the reference, into a 2 pF static load |
 | ennor | ALIVE | out | 1 while the bias loop carries most of I_U |
-| ennor | FAST | in | 1 selects the fast-settling bias mode |
+| ennor | FAST | in | 1 selects the fast-settling bias mode, which is not yet built, so FAST drives nothing |
 | ennor | SLOPE0 to SLOPE3 | in | slope code, two's complement, SLOPE3 the sign; 0 is the untrimmed design |
 | ennor | CURV0 to CURV2 | in | curvature code; 0 injects no correction |
 | ennor_ctrl | clk | in | always-on clock, 32.768 kHz |
@@ -105,28 +105,22 @@ Every row of the specification is judged in the normal mode with both trim codes
 
 | Row | Bench | Figure | Limit | Status |
 |---|---|---|---|---|
-| fast_startup | fast_start, ennor_ctrl in the run | 0.16 / 0.42 / 0.31 ms | at most 0.25 ms | met at tt, missed at slow and fast |
-| fast_restart | fast_restart, ennor_ctrl in the run | 0.50 ms at tt, 0.57 ms at fast | at most 0.3 ms | missed |
-| bias_start_fast | bias_start_fast (blocks) | 0.28 / 0.18 / 0.34 ms | at most 0.1 ms | missed |
-| fast_current | fast_start | 86.7 / 92.6 / 86.4 nA | at most 300 nA | met |
-| mode_step | mode_step | 0.06 / 0.89 / 2.51% | at most 1% | met at tt and slow, missed at fast |
-| mode_step_sigma | mode_step, 50 samples at tt | 0.60% | at most 1% | met |
-| normal_mode_added | normal_mode_added, fast | 0.69 nA | at most 1 nA | met |
-| trimmed_tc | trim | 2.6 / 3.1 / 17.8 ppm/C | at most 20 ppm/C | met |
+| trimmed_tc | trim | 2.6 / 3.1 / 17.3 ppm/C | at most 20 ppm/C | met |
 | trim_monotonic | trim | 0 / 0 / 0 steps | 0 | met |
 | curvature_range | trim, fast | 5.71 mV | at least 4 mV | met |
 | trim_level | trim | 0.015 / 0.002 / 0.175% | at most 0.5% | met |
 | ctrl_bench_failures, ctrl_bench_checks | ctrl_bench | 0 failures in 299131 checks | 0, at least 1000 | met |
 | ctrl_reset | ctrl_reset | 0 unknown outputs | 0 | met |
 | ctrl_route_violations and the four slacks | the controller's flow | not built | 0, at least 0 ns | pending |
+| fast_startup, fast_restart, bias_start_fast, fast_current, mode_step, mode_step_sigma, normal_mode_added | the fast mode | not built | as the plan's budgets | pending |
 
-The trim search picks slope code -1 and curvature code 6 at tt, 1 and 1 at slow, and -8 and 5 at fast, from untrimmed box coefficients of 5.6, 14.3 and 52.6 ppm/C. At fast the best pair sits at the end of the slope code. The fast mode raises VREF at the end of the fast phase by 0.06% at tt and lowers it by 2.5% at fast, because the gate current on NG is shared by the copies in the fast mode. `signoff/pending` gives each open row with its reason and best figure, and `doc/failures.rst` the attempts. The crossings of the corners are in `doc/crossings.rst`, and `doc/datasheet.rst` is the datasheet of the reference before the modes.
+The trim search picks slope code -1 and curvature code 6 at tt, 1 and 1 at slow, and -8 and 5 at fast, from untrimmed box coefficients of 5.6, 14.3 and 52.6 ppm/C. At fast the best pair sits at the end of the slope code. `signoff/pending` gives each open row and part with its reason and best figure, and `doc/failures.rst` the attempts. The crossings of the corners are in `doc/crossings.rst`, and `doc/datasheet.rst` is the datasheet of the reference before the modes.
 
 ## Layout
 
 ![Drawn reference](doc/ennor_layout.png)
 
-`layout/ennor.py` draws the reference from the kit's PCells and its npn13G2 cell into `build/gds/ennor.gds` (`make layout`). The drawing is 514.5 um by 218.2 um, 0.112 mm2, and passes the kit's DRC deck with no errors and LVS against `cells/` (`signoff run signoff/ennor_layout.toml`). `layout/rules.py` measures the latch-up tie distance and the wide-metal spacing rules on it (`make rules`). The fast-mode copies, the trim banks and the inverters of the mode inputs are placed at first-cut quality in stacks of their own (`FAST_STACKS`, `TRIM_STACKS`), and the mode nets are wired beyond a VSS trunk of their own, away from VR and MID. Their matching and the final floorplan come with the second step of the modes. The n-well of the lower divider half sits at MID, and its junction capacitance to the substrate is not in the extracted netlist.
+`layout/ennor.py` draws the reference from the kit's PCells and its npn13G2 cell into `build/gds/ennor.gds` (`make layout`). The drawing is 425.9 um by 191.0 um, 0.081 mm2, and passes the kit's DRC deck with no errors and LVS against `cells/` (`signoff run signoff/ennor_layout.toml`). `layout/rules.py` measures the latch-up tie distance and the wide-metal spacing rules on it (`make rules`). The trim banks and the inverters of the mode inputs are placed at first-cut quality, the banks in stacks of their own (`TRIM_STACKS`). Their matching and the final floorplan come with the second step of the modes. The n-well of the lower divider half sits at MID, and its junction capacitance to the substrate is not in the extracted netlist.
 
 ## Using the project
 
