@@ -73,7 +73,7 @@ While rst_n is low the controller holds fast at 1, both codes at 0 and ready at 
 
 ## Results
 
-Every row of the specification is judged in the normal mode with both trim codes at 0. The figures below come from `signoff sim signoff/ennor.toml BENCH --corner tt,slow,fast` runs of the present design on its extracted netlist, except the rows marked "blocks", which place single blocks and run on the schematic, and the model rows, which come from the model bench. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives at wcs) and fast (ff, 1.32 V, 70 C, passives at bcs). Each cell gives tt / slow / fast. `signoff run signoff/ennor.toml` runs every row, and its table is `build/signoff/ennor/spec/table.md`.
+Every row of the specification is judged in the normal mode with both trim codes at 0. The figures below come from `signoff run signoff/ennor.toml` in `.ci/run` on a clean clone of the present design, on its extracted netlist, except the rows marked "blocks", which place single blocks and run on the schematic, and the model rows, which come from the model bench. Where one range is given it spans tt, slow and fast. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives at wcs) and fast (ff, 1.32 V, 70 C, passives at bcs). Each cell gives tt / slow / fast. `signoff run signoff/ennor.toml` runs every row, and its table is `build/signoff/ennor/spec/table.md`.
 
 ### Normal mode
 
@@ -81,24 +81,24 @@ Every row of the specification is judged in the normal mode with both trim codes
 |---|---|---|---|---|
 | vref_typical, vref_corners | power_up | 0.558 / 0.572 / 0.550 V | 0.52 to 0.60 V at tt, 0.50 to 0.62 V | met |
 | supply_current | power_up | 58.2 nA at tt | at most 200 nA | met |
-| startup | power_up | 0.48 / 0.52 / 0.56 ms | at most 2 ms | met |
-| tc_box | tempco | 5.6 / 14.3 / 52.6 ppm/C | at most 150 ppm/C | met |
-| mismatch_sigma | mismatch, 50 samples, schematic | 0.87% at tt | at most 1% | met |
+| startup | power_up | 0.35 to 0.56 ms | at most 2 ms | met |
+| tc_box | tempco | 5.6 at tt, at most 52.7 ppm/C | at most 150 ppm/C | met |
+| mismatch_sigma | mismatch, 50 samples, schematic | 0.85% at tt | at most 1% | met |
 | line_regulation | line | 0.28 to 0.46 %/V | at most 1 %/V | met |
-| psrr_100hz | psrr, slow at 0 and 70 C | 55.0 and 55.2 dB | at least 35 dB | met |
+| psrr_100hz | psrr, slow at 0 and 70 C | 55.3 and 54.6 dB | at least 35 dB | met |
 | buffer_phase_margin | buffer_loop (blocks) | 76.9 to 78.6 deg | at least 60 deg | met |
 | bias_startup | bias_start (blocks) | 0.38 / 0.36 / 0.51 ms | at most 1 ms | met |
 | model_tracking | model | 1.36 mV at tt | at most 2 mV | met |
-| dead_start | dead_start | 0.47 / 0.53 / 0.56 ms | at most 2 ms | met |
-| partial_start | partial_start, NG held at 0 to 0.2 V | at most 0.46 / 0.55 / 0.56 ms | at most 2 ms | met |
+| dead_start | dead_start | 0.47 to 0.56 ms | at most 2 ms | met |
+| partial_start | partial_start, NG held at 0 to 0.2 V | 0.45 to 0.57 ms | at most 2 ms | met |
 | startup_slow_ramp | startup_slow_ramp | at most 0.14 ms | at most 2 ms | met |
-| restart_steady | restart | 0.49 / 0.42 / 0.56 ms | at most 2 ms | met |
-| restart_brown_out | brown_out | at most 0.38 ms | at most 2 ms | met |
+| restart_steady | restart | 0.43 to 0.56 ms | at most 2 ms | met |
+| restart_brown_out | brown_out | 0.27 to 0.39 ms | at most 2 ms | met |
 | restart_fast_low_supply | restart, fast at 1.08 V | 0.55 ms | at most 2 ms | met |
 | model_tc | model | 11.4 ppm/C at tt | at most 150 ppm/C | met |
 | tc_typical (stretch) | tempco | 5.6 ppm/C | at most 60 ppm/C | met |
 | noise_0p1_10hz (stretch) | noise | 81.2 uVrms at tt | at most 50 uVrms | missed |
-| vref_peak (stretch) | power_up | 0.60 / 0.58 / 0.66 V | at most 0.65 V | missed at fast |
+| vref_peak (stretch) | power_up | 0.58 to 0.64 V | at most 0.65 V | met |
 | gate_share (stretch) | gate_share (blocks) | 9.0% at fast | at most 3% | missed at fast |
 
 ### Modes
@@ -107,7 +107,7 @@ Every row of the specification is judged in the normal mode with both trim codes
 |---|---|---|---|---|
 | trimmed_tc | trim | 2.6 / 3.1 / 17.3 ppm/C | at most 20 ppm/C | met |
 | trim_monotonic | trim | 0 / 0 / 0 steps | 0 | met |
-| curvature_range | trim, fast | 5.71 mV | at least 4 mV | met |
+| curvature_range | trim, fast | 5.70 mV | at least 4 mV | met |
 | trim_level | trim | 0.015 / 0.002 / 0.175% | at most 0.5% | met |
 | ctrl_bench_failures, ctrl_bench_checks | ctrl_bench | 0 failures in 299131 checks | 0, at least 1000 | met |
 | ctrl_reset | ctrl_reset | 0 unknown outputs | 0 | met |
