@@ -513,7 +513,7 @@ The Modes section of the plan was reviewed by one reviewer, who read the specifi
      - Fast corner, box 50 ppm/C, bow 1.66 mV, PMOS stages flat below 40 C. A term that grows twofold every 10 C is an eighth of its 70 C value at 40 C, so it cannot undo the 0 to 40 C rise, and the best curvature code alone leaves about 34 ppm/C.
      - medium
      - The trim gains a slope part, a stepped current ratio in one stage, beside the curvature part. The trim search picks the slope code and then the curvature code.
-     - trim at tt, slow and fast: the best pairs (-1, 6), (1, 1) and (-8, 5) give 2.6, 3.1 and 17.8 ppm/C with no step the wrong way, and curvature code 7 lifts VREF at 70 C by 5.71 mV at fast (trimmed_tc, trim_monotonic, curvature_range, trim_level)
+     - trim at tt, slow and fast: the best pairs (-1, 6), (1, 1) and (-8, 5) give 2.6, 3.1 and 17.8 ppm/C with no step the wrong way, and curvature code 7 lifts VREF at 70 C by 5.70 mV at fast (trimmed_tc, trim_monotonic, curvature_range, trim_level)
    * - 78
      - A bias that collapses with VDD present (the restart case, or a dip that the chip's power-on reset does not see). rst_n stays high, so ready stays 1 and fast 0 while VREF is invalid for up to 2 ms, and the restart runs in the slow mode.
      - medium
