@@ -18,7 +18,7 @@ Features
 - 0.558 V at 1.2 V and 27 C, 0.550 to 0.572 V over the process, supply and temperature corners.
 - 55.6 nA supply current at 1.2 V and 27 C.
 - 5.3 ppm/C over 0 to 70 C at the typical corner, at most 79 ppm/C at any corner or crossing (box method).
-- Start-up within 0.61 ms from a supply ramp or from a held dead state, and restart within 1.56 ms after a collapse of the bias.
+- Start-up within 0.61 ms from a supply ramp or from a held dead state, and restart within 1.56 ms after NG is shorted to VSS for 100 us.
 - 0.049 mm2 drawn (341 um by 145 um), with thin-oxide devices, MIM capacitors and npn13G2 only.
 
 Block diagram
@@ -86,7 +86,7 @@ Operating conditions
      - 0
      - A
 
-Every bench loads VREF with 2 pF and the gate of one 2 um by 1 um NMOS comparator input, and feeds VDD through 1 kohm.
+Every bench loads VREF with 2 pF and the gate of one 2 um by 1 um NMOS comparator input, whose source, drain and bulk are at VSS, and feeds VDD through 1 kohm. The gate current of the load moves VREF, most at the hot end, so the level and temperature figures hold for this load.
 
 Electrical characteristics
 --------------------------
@@ -211,7 +211,7 @@ Typical values are at tt, 1.2 V and 27 C. Minimum and maximum values are taken o
      - 0.18
      - ms
      - startup_slow_ramp, sign-off and crossings, extracted
-   * - Restart after the bias collapses, supply steady
+   * - Restart after NG is shorted to VSS for 100 us, supply steady
      -
      - 0.58
      - 1.56

@@ -479,6 +479,11 @@ The signed-off reference was run on a clean clone and at further corners, crossi
      - note
      - The slope and curvature trim, case 77.
      - trim at tt, slow and fast
+   * - 79
+     - Extracted runs outside the benches: ready rises before VREF settles; ALIVE stays high through short collapses; a conducting comparator load moves VREF; partly alive states entered after a start restart slower.
+     - note
+     - Documents state these limits.
+     - No bench
 
 Review of the modes
 -------------------

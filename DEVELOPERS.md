@@ -24,7 +24,7 @@ Each run leaves its deck, log and data files under `build/signoff/`. The whole s
 
 ## Benches
 
-A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it from `{vdd}` through 1 kohm, and loads VREF with 2 pF and one comparator input gate. Unless the table says otherwise, the supply ramps from zero in 10 us.
+A deck instantiates the top level `ennor` from `cells/ennor.spice`, feeds it from `{vdd}` through 1 kohm, and loads VREF with 2 pF and one comparator input gate, its other terminals at VSS. Unless the table says otherwise, the supply ramps from zero in 10 us.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -244,7 +244,7 @@ The spacing check runs without shielding, because a wide line would otherwise sh
 | `fast` | out | 1 | fast mode of the reference |
 | `slope` | out | 4 | slope code |
 | `curv` | out | 3 | curvature code |
-| `ready` | out | 1 | the reference has settled |
+| `ready` | out | 1 | the count has ended |
 
 While `rst_n` is low, `fast` is 1, `ready` is 0 and both codes are 0. `alive` and `load` each pass a two-flop synchroniser and an edge flop. Once the synchronised `alive` has been high for `FAST_CYCLES` clock cycles (3 by default), `fast` falls, and `ready` rises `SETTLE_CYCLES` cycles later (4 by default). A fall of the synchronised `alive` sets `fast`, drops `ready` and runs the same counts again once `alive` returns, and the codes are kept. A load copies `code_in` to `slope` and `curv` on one edge and drops `ready` for `SETTLE_CYCLES` cycles, restarting that count if one runs. A load during the fast phase changes the codes alone. Every output comes from a flop, so the bits of a code change together. `code_in` must be held from the rise of `load` for three clock cycles.
 

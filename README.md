@@ -56,7 +56,7 @@ Every input of ennor passes an inverter pair of sg13_lv devices (ennor_input) in
 |---|---|---|---|
 | ennor | VDD, VSS | supply | 1.08 to 1.32 V |
 | ennor | VREF | out | the reference, into a 2 pF static load |
-| ennor | ALIVE | out | 1 while the bias loop carries most of I_U |
+| ennor | ALIVE | out | rises once the bias loop carries most of I_U. After a collapse of the loop with the supply steady it falls only once the start-up node has charged, so it stays high through a collapse of 100 us at tt and slow |
 | ennor | FAST | in | 1 selects the fast-settling bias mode, which is not yet built, so FAST drives nothing |
 | ennor | SLOPE0 to SLOPE3 | in | slope code, two's complement, SLOPE3 the sign; 0 is the untrimmed design |
 | ennor | CURV0 to CURV2 | in | curvature code; 0 injects no correction |
@@ -67,9 +67,11 @@ Every input of ennor passes an inverter pair of sg13_lv devices (ennor_input) in
 | ennor_ctrl | code_in[6:0] | in | slope code (6:3) and curvature code (2:0) |
 | ennor_ctrl | fast | out | drives FAST |
 | ennor_ctrl | slope[3:0], curv[2:0] | out | drive SLOPE3 to SLOPE0 and CURV2 to CURV0 |
-| ennor_ctrl | ready | out | 1 while VREF is valid |
+| ennor_ctrl | ready | out | 1 once the count after a start or a load has ended; it does not sense VREF |
 
 While rst_n is low the controller holds fast at 1, both codes at 0 and ready at 0. After the release fast stays 1 for FAST_CYCLES clock cycles (3 by default) once alive is high, and ready rises SETTLE_CYCLES cycles (4 by default) after fast falls. A fall of alive restarts the sequence in the fast mode with ready low, and a load copies code_in to the codes and drops ready for SETTLE_CYCLES cycles. Every output comes from a flop. Every row of the specification is judged in the normal mode with both codes at 0.
+
+ready does not show that VREF has settled. After a power-up it rises before VREF is within 1% of its final value, and it stays high through a collapse of the bias that leaves alive high.
 
 ## Results
 
@@ -90,9 +92,9 @@ Every row of the specification is judged in the normal mode with both trim codes
 | bias_startup | bias_start (blocks) | 0.38 / 0.36 / 0.51 ms | at most 1 ms | met |
 | model_tracking | model | 1.36 mV at tt | at most 2 mV | met |
 | dead_start | dead_start | 0.47 to 0.56 ms | at most 2 ms | met |
-| partial_start | partial_start, NG held at 0 to 0.2 V | 0.45 to 0.57 ms | at most 2 ms | met |
+| partial_start | partial_start, NG held at 0 to 0.2 V from the supply ramp | 0.45 to 0.57 ms | at most 2 ms | met |
 | startup_slow_ramp | startup_slow_ramp | at most 0.14 ms | at most 2 ms | met |
-| restart_steady | restart | 0.43 to 0.56 ms | at most 2 ms | met |
+| restart_steady | restart, NG shorted to VSS for 100 us | 0.43 to 0.56 ms | at most 2 ms | met |
 | restart_brown_out | brown_out | 0.27 to 0.39 ms | at most 2 ms | met |
 | restart_fast_low_supply | restart, fast at 1.08 V | 0.55 ms | at most 2 ms | met |
 | model_tc | model | 11.4 ppm/C at tt | at most 150 ppm/C | met |
@@ -100,6 +102,8 @@ Every row of the specification is judged in the normal mode with both trim codes
 | noise_0p1_10hz (stretch) | noise | 81.2 uVrms at tt | at most 50 uVrms | missed |
 | vref_peak (stretch) | power_up | 0.58 to 0.64 V | at most 0.65 V | met |
 | gate_share (stretch) | gate_share (blocks) | 9.0% at fast | at most 3% | missed at fast |
+
+A partly alive state entered after a normal start restarts more slowly at slow, because the start-up waits for its node to charge. No row covers it.
 
 ### Modes
 
